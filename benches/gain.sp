@@ -1,0 +1,34 @@
+clutchband gain at 1 kHz, whole circuit
+
+* The tone starts after ready, early in p2, at the phase that leaves the high-pass no transient
+* (tan(phase) = f/f_hp at code 8), and the fit spans two whole cycles.
+.param hp_code = 8
+.param lp_code = 8
+.param t_en = 2u
+.param vin_dc = 0
+.param avdd_ramp = 0
+.param clock_on = 1
+.param tone_amp = 40m
+.param t_tone = {45.5/345.6k + 0.3u}
+.param tone_phase = {atan(4)}
+
+.include include/harness.spice
+
+* TONE
+venvelope envelope 0 pwl(0 0 {t_tone} 0 {t_tone + 2n} 1)
+btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_tone}) + {tone_phase})
+
+.save v(clk) v(inp) v(inn) v(outp) v(outn)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 200n 2.15m
+let clk = v(clk)
+let inp = v(inp)
+let inn = v(inn)
+let outp = v(outp)
+let outn = v(outn)
+wrdata gain.txt clk inp inn outp outn
+.endc
+.end

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches, read from the columns that the decks write with wrdata."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+CLOCK_HZ = 345.6e3
+LEAK_CLOCKS = 16
+BAND_V = 2e-3
+SAMPLE_LEAD_S = 20e-9  # the SAR's sample is taken just ahead of the rising clk edge
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_columns(path, names):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    width = len(header)
+    try:
+        table = np.array([[float(word) for word in row] for row in rows if len(row) == width])
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
+    if len(table) != len(rows):
+        raise MeasureError(f"{path} has {len(rows) - len(table)} short or long lines")
+    wanted = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path} has no column {name} (it has {' '.join(header)})")
+        wanted[name] = table[:, header.index(name)]
+    time = wanted[names[0]]
+    if len(time) < 3 or np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} has no rising time column")
+    return wanted
+
+
+# EDGES AND SAMPLES
+
+def rising_edges(time, wave, level):
+    """Times where wave crosses level going up, by linear interpolation."""
+    above = wave >= level
+    where = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[where] + (level - wave[where]) * (time[where + 1] - time[where]) / (wave[where + 1] - wave[where])
+
+
+def first_rise(time, wave, level, name):
+    edges = rising_edges(time, wave, level)
+    if not len(edges):
+        raise MeasureError(f"{name} never rises through {level:g} V")
+    return edges[0]
+
+
+def samples(time, wave, instants):
+    return np.interp(instants, time, wave)
+
+
+def sample_instants(time, clock, level):
+    """The SAR's sampling instants, just ahead of each rising clk edge."""
+    edges = rising_edges(time, clock, level)
+    if len(edges) < 2:
+        raise MeasureError("clk has fewer than two rising edges")
+    return edges - SAMPLE_LEAD_S
+
+
+# GAIN
+
+def sine_fit(t, y, hertz, decay_s=None):
+    """Least-squares amplitude of a sine of known frequency, with an offset and, if asked, a decaying offset."""
+    omega = 2 * math.pi * hertz
+    basis = [np.sin(omega * t), np.cos(omega * t), np.ones_like(t)]
+    if decay_s:
+        basis.append(np.exp(-(t - t[0]) / decay_s))
+    matrix = np.vstack(basis).T
+    coefficients, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    residue = y - matrix @ coefficients
+    return math.hypot(coefficients[0], coefficients[1]), math.atan2(coefficients[1], coefficients[0]), residue
+
+
+def gain(path, start_s, cycles, hertz, decay_s, clock_level):
+    columns = read_columns(path, ["time", "clk", "inp", "inn", "outp", "outn"])
+    time = columns["time"]
+    instants = sample_instants(time, columns["clk"], clock_level)
+    stop = start_s + cycles / hertz
+    if time[-1] < stop:
+        raise MeasureError(f"the record ends at {time[-1]:.6g} s, before the fit window's end at {stop:.6g} s")
+    chosen = instants[(instants > start_s) & (instants <= stop)]
+    if len(chosen) < 8 * cycles:
+        raise MeasureError(f"only {len(chosen)} samples in the fit window")
+    vin = samples(time, columns["inp"] - columns["inn"], chosen)
+    vout = samples(time, columns["outp"] - columns["outn"], chosen)
+    amplitude_in, phase_in, _ = sine_fit(chosen, vin, hertz)
+    amplitude_out, phase_out, residue = sine_fit(chosen, vout, hertz, decay_s)
+    if amplitude_in <= 0 or amplitude_out <= 0:
+        raise MeasureError("no tone in the fit window")
+    return {
+        "gain_1k_db": 20 * math.log10(amplitude_out / amplitude_in),
+        "tone_in_mv": 1e3 * amplitude_in,
+        "tone_out_mv": 1e3 * amplitude_out,
+        "phase_deg": math.degrees((phase_out - phase_in + math.pi) % (2 * math.pi) - math.pi),
+        "fit_residue_mv": 1e3 * float(np.sqrt(np.mean(residue ** 2))),
+    }
+
+
+# WAKE-UP
+
+def settled_value(instants, values, spacing_s):
+    """Final value of a geometric residue from three equally spaced averages over whole leak periods.
+
+    The high-pass leak removes a fixed share of any residue at each leak event, so averages taken over whole
+    leak periods at equal spacing form a geometric sequence around the final value (Aitken's extrapolation).
+    """
+    period = LEAK_CLOCKS / CLOCK_HZ
+    end = instants[-1]
+    averages = []
+    for index in (2, 1, 0):
+        stop = end - index * spacing_s
+        chosen = values[(instants > stop - period) & (instants <= stop)]
+        if len(chosen) < LEAK_CLOCKS - 1:
+            raise MeasureError(f"a settling window ending at {stop:.6g} s holds {len(chosen)} samples, not a whole leak period")
+        averages.append(float(np.mean(chosen)))
+    first, second, third = averages
+    step_early, step_late = second - first, third - second
+    curvature = step_late - step_early
+    if abs(step_late) < 1e-6 or abs(curvature) < 1e-9 or step_late / step_early <= 0 or abs(step_late) >= abs(step_early):
+        # No decaying residue that can be told from ripple: the last average is final.
+        return third, averages
+    return third - step_late ** 2 / curvature, averages
+
+
+def wake(path, spacing_s, clock_level, stop_s=None):
+    columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn"])
+    time = columns["time"]
+    level = clock_level
+    instants = sample_instants(time, columns["clk"], level)
+    if stop_s is not None:
+        if time[-1] < stop_s:
+            raise MeasureError(f"the record ends at {time[-1]:.6g} s, before {stop_s:.6g} s")
+        instants = instants[instants <= stop_s]
+    t_en = first_rise(time, columns["en"], level, "en")
+    t_ready = first_rise(time, columns["ready"], level, "ready")
+    out = samples(time, columns["outp"] - columns["outn"], instants)
+    final, averages = settled_value(instants, out, spacing_s)
+    after = instants > t_en
+    outside = instants[after & (np.abs(out - final) > BAND_V)]
+    # Still outside at the last sample: the record's length is all that can be said, and it is reported as such.
+    last_outside = outside[-1] if len(outside) else t_en
+    settled = max(t_ready, last_outside)
+    return {
+        "wakeup_us": 1e6 * (settled - t_en),
+        "ready_us": 1e6 * (t_ready - t_en),
+        "band_exit_us": 1e6 * (last_outside - t_en),
+        "final_mv": 1e3 * final,
+        "residue_mv": 1e3 * (averages[-1] - final),
+    }
+
+
+def power(path, clock_level, vdd):
+    columns = read_columns(path, ["time", "clk", "ready", "iavdd", "idvdd"])
+    time = columns["time"]
+    t_ready = first_rise(time, columns["ready"], clock_level, "ready")
+    stop = t_ready + LEAK_CLOCKS / CLOCK_HZ
+    if time[-1] < stop:
+        raise MeasureError("the record ends before 16 clocks after ready")
+    inside = (time >= t_ready) & (time <= stop)
+    current = -(columns["iavdd"] + columns["idvdd"])
+    charge = np.trapezoid(current[inside], time[inside])
+    return {"active_power_uw": 1e6 * vdd * charge / (time[inside][-1] - time[inside][0])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["gain", "wake", "power"])
+    parser.add_argument("file")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--start", type=float, help="gain: start of the fit window, s")
+    parser.add_argument("--cycles", type=float, default=2)
+    parser.add_argument("--hertz", type=float, default=1e3)
+    parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="gain: high-pass time constant, s")
+    parser.add_argument("--spacing", type=float, default=100e-6, help="wake: spacing of the settling windows, s")
+    parser.add_argument("--stop", type=float, help="wake: end of the settling record, s")
+    args = parser.parse_args(argv)
+    level = args.vdd / 2
+    try:
+        if args.what == "gain":
+            if args.start is None:
+                raise MeasureError("gain needs --start")
+            figures = gain(args.file, args.start, args.cycles, args.hertz, args.decay, level)
+        elif args.what == "wake":
+            figures = wake(args.file, args.spacing, level, args.stop)
+        else:
+            figures = power(args.file, level, args.vdd)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+clutchband wake-up and gain with mismatch, whole circuit
+
+* One transient serves both figures: the wake-up record with its 20 mV input offset runs to 560 us,
+* then the tone starts in p2 at the high-pass's transient-free phase and two cycles are fitted.
+.param hp_code = 8
+.param lp_code = 8
+.param t_en = 2u
+.param vin_dc = 20m
+.param avdd_ramp = 0
+.param clock_on = 1
+.param tone_amp = 40m
+.param t_tone = {194.5/345.6k + 0.3u}
+.param tone_phase = {atan(4)}
+
+.include include/harness.spice
+
+* TONE
+venvelope envelope 0 pwl(0 0 {t_tone} 0 {t_tone + 2n} 1)
+btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_tone}) + {tone_phase})
+
+.save v(clk) v(en_raw) v(ready) v(inp) v(inn) v(outp) v(outn)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 200n 2.58m
+let clk = v(clk)
+let en = v(en_raw)
+let ready = v(ready)
+let inp = v(inp)
+let inn = v(inn)
+let outp = v(outp)
+let outn = v(outn)
+wrdata mismatch.txt clk en ready inp inn outp outn
+.endc
+.end

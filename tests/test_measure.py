@@ -1,0 +1,169 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+PERIOD = 1 / measure.CLOCK_HZ
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.vstack([columns[name] for name in names]).T
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return str(path)
+
+
+def clock(time):
+    return np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+
+
+def step(time, at):
+    return np.where(time >= at, VDD, 0.0)
+
+
+# GAIN
+
+def tone_record(tmp_path, gain, start=100e-6, stop=2.2e-3, offset=0.0, decay=0.0, swap=False):
+    time = np.arange(0, stop, 50e-9)
+    vin = 0.02 * np.sin(2 * math.pi * 1e3 * (time - start) + math.radians(76)) * (time >= start)
+    vout = gain * 0.02 * np.sin(2 * math.pi * 1e3 * (time - start) + math.radians(90)) * (time >= start)
+    vout = vout + offset + decay * np.exp(-(time - start) / 637e-6) * (time >= start)
+    inp, outp = (vout, vin) if swap else (vin, vout)
+    return write(tmp_path / "gain.txt", {"time": time, "clk": clock(time), "inp": 0.9 + inp / 2, "inn": 0.9 - inp / 2,
+                                         "outp": 0.9 + outp / 2, "outn": 0.9 - outp / 2})
+
+
+def test_gain_of_ten_is_twenty_db(tmp_path):
+    figures = measure.gain(tone_record(tmp_path, 10), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+    assert figures["gain_1k_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_gain_twice_as_large_reads_six_db_more(tmp_path):
+    figures = measure.gain(tone_record(tmp_path, 20), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+    assert figures["gain_1k_db"] == pytest.approx(26.02, abs=0.01)
+
+
+def test_gain_with_offset_and_decaying_residue(tmp_path):
+    figures = measure.gain(tone_record(tmp_path, 10, offset=0.003, decay=0.01), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+    assert figures["gain_1k_db"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_gain_with_input_and_output_swapped_is_negative(tmp_path):
+    figures = measure.gain(tone_record(tmp_path, 10, swap=True), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+    assert figures["gain_1k_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_gain_record_too_short_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="ends"):
+        measure.gain(tone_record(tmp_path, 10, stop=1.5e-3), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+
+
+# WAKE-UP
+
+def wake_record(tmp_path, ready_at, residue, tau, final=0.003, stop=600e-6, ripple=0.0005):
+    time = np.arange(0, stop, 50e-9)
+    t_en = 2e-6
+    release = 80e-6
+    out = final + residue * np.exp(-(time - release) / tau) * (time >= release)
+    out = out + 0.02 * (time < release) * (time > t_en)
+    out = out + ripple * np.sin(2 * math.pi * time / PERIOD / 16 * 3)
+    return write(tmp_path / "wake.txt", {"time": time, "clk": clock(time), "en": step(time, t_en),
+                                         "ready": step(time, ready_at), "outp": 0.9 + out / 2, "outn": 0.9 - out / 2})
+
+
+def test_settling_read_from_band_exit_when_ready_is_earlier(tmp_path):
+    figures = measure.wake(wake_record(tmp_path, 84e-6, 0.006, 100e-6), 100e-6, VDD / 2)
+    exit_us = 80 + 100 * math.log(0.006 / (measure.BAND_V - 0.0005))
+    assert figures["final_mv"] == pytest.approx(3.0, abs=0.1)
+    # The ripple peaks once in a leak period, so the last excursion lies within one leak period of the bound.
+    leak_period_us = 1e6 * 16 * PERIOD
+    assert exit_us - 2 - leak_period_us <= figures["wakeup_us"] <= exit_us - 2
+    assert figures["wakeup_us"] > figures["ready_us"]
+
+
+def test_settling_read_from_ready_when_the_output_is_already_settled(tmp_path):
+    figures = measure.wake(wake_record(tmp_path, 95e-6, 0.0005, 100e-6, ripple=0), 100e-6, VDD / 2)
+    assert figures["wakeup_us"] == pytest.approx(93, abs=0.1)
+    assert figures["band_exit_us"] < figures["ready_us"]
+
+
+def test_slow_residue_is_extrapolated_not_taken_as_final(tmp_path):
+    # A 637 us residue of 4 mV at release: the last record value is 1.8 mV away from the true final value.
+    figures = measure.wake(wake_record(tmp_path, 84e-6, 0.004, 637e-6, ripple=0), 100e-6, VDD / 2)
+    assert figures["final_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["wakeup_us"] > 300
+
+
+def test_wake_without_ready_fails(tmp_path):
+    path = wake_record(tmp_path, 1.0, 0.006, 100e-6)
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        measure.wake(path, 100e-6, VDD / 2)
+
+
+# INPUT FILES
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "x.txt", {"time": np.arange(10.0), "clk": np.zeros(10)})
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.wake(path, 100e-6, VDD / 2)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tone_record(tmp_path, 10)
+    lines = open(path).read().split("\n")
+    lines[100] = lines[100].replace("e", "x", 1)
+    open(path, "w").write("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="not numbers"):
+        measure.gain(path, 100e-6, 2, 1e3, 637e-6, VDD / 2)
+
+
+def test_cut_line_fails(tmp_path):
+    path = tone_record(tmp_path, 10)
+    lines = open(path).read().split("\n")
+    lines[100] = " ".join(lines[100].split()[:3])
+    open(path, "w").write("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="short or long"):
+        measure.gain(path, 100e-6, 2, 1e3, 637e-6, VDD / 2)
+
+
+def test_empty_and_absent_files_fail(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.gain(str(tmp_path / "empty.txt"), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.gain(str(tmp_path / "absent.txt"), 100e-6, 2, 1e3, 637e-6, VDD / 2)
+
+
+def test_command_line_prints_figures_and_fails_on_error(tmp_path, capsys):
+    assert measure.main(["gain", tone_record(tmp_path, 10), "--vdd", "1.8", "--start", "100e-6"]) == 0
+    assert "gain_1k_db = 20" in capsys.readouterr().out
+    assert measure.main(["gain", str(tmp_path / "absent.txt"), "--vdd", "1.8", "--start", "100e-6"]) == 1
+    assert capsys.readouterr().out.startswith("Error:")
+
+
+# POWER
+
+def test_power_averages_both_supplies_after_ready(tmp_path):
+    time = np.arange(0, 200e-6, 50e-9)
+    iavdd = np.where(time > 80e-6, -30e-6, -1e-6)
+    idvdd = np.full_like(time, -2e-6)
+    path = write(tmp_path / "p.txt", {"time": time, "clk": clock(time), "ready": step(time, 90e-6), "iavdd": iavdd, "idvdd": idvdd})
+    assert measure.power(path, VDD / 2, VDD)["active_power_uw"] == pytest.approx(1.8 * 32, rel=1e-3)
+
+
+def test_wake_record_cut_at_stop_ignores_what_follows(tmp_path):
+    path = wake_record(tmp_path, 84e-6, 0.006, 100e-6, stop=800e-6)
+    whole = measure.wake(path, 100e-6, VDD / 2)
+    cut = measure.wake(path, 100e-6, VDD / 2, stop_s=600e-6)
+    assert cut["final_mv"] == pytest.approx(whole["final_mv"], abs=0.05)
+    with pytest.raises(measure.MeasureError, match="before"):
+        measure.wake(path, 100e-6, VDD / 2, stop_s=900e-6)
