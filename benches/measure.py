@@ -77,15 +77,20 @@ def sample_instants(time, clock, level):
 
 # GAIN
 
-def sine_fit(t, y, hertz, decay_s=None):
-    """Least-squares amplitude of a sine of known frequency, with an offset and, if asked, a decaying offset."""
+def fit_terms(t, y, hertz, decay_s=None):
+    """Least-squares sine, cosine, offset and, if asked, decaying-offset terms of a tone of known frequency."""
     omega = 2 * math.pi * hertz
     basis = [np.sin(omega * t), np.cos(omega * t), np.ones_like(t)]
     if decay_s:
         basis.append(np.exp(-(t - t[0]) / decay_s))
     matrix = np.vstack(basis).T
     coefficients, *_ = np.linalg.lstsq(matrix, y, rcond=None)
-    residue = y - matrix @ coefficients
+    return coefficients, y - matrix @ coefficients
+
+
+def sine_fit(t, y, hertz, decay_s=None):
+    """Amplitude and phase of the tone, and the fit's residue."""
+    coefficients, residue = fit_terms(t, y, hertz, decay_s)
     return math.hypot(coefficients[0], coefficients[1]), math.atan2(coefficients[1], coefficients[0]), residue
 
 
@@ -167,6 +172,43 @@ def wake(path, spacing_s, clock_level, stop_s=None):
     }
 
 
+def wake_with_tone(path, tone_s, start_s, cycles, hertz, decay_s, clock_level):
+    """Wake-up read from a record whose tone starts after ready, at the high-pass's transient-free phase.
+
+    The fit over the tone gives the final output as its offset term. Before the tone the error is the
+    output less that offset; during the tone it is the output less the fitted tone and the offset, so a
+    residue that is still decaying shows up in it.
+    """
+    columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn"])
+    time = columns["time"]
+    instants = sample_instants(time, columns["clk"], clock_level)
+    t_en = first_rise(time, columns["en"], clock_level, "en")
+    t_ready = first_rise(time, columns["ready"], clock_level, "ready")
+    if t_ready > tone_s:
+        raise MeasureError(f"ready rises at {t_ready:.6g} s, after the tone starts at {tone_s:.6g} s")
+    stop = start_s + cycles / hertz
+    if time[-1] < stop:
+        raise MeasureError(f"the record ends at {time[-1]:.6g} s, before the fit window's end at {stop:.6g} s")
+    out = samples(time, columns["outp"] - columns["outn"], instants)
+    window = (instants > start_s) & (instants <= stop)
+    if np.count_nonzero(window) < 8 * cycles:
+        raise MeasureError(f"only {np.count_nonzero(window)} samples in the fit window")
+    coefficients, _ = fit_terms(instants[window], out[window], hertz, decay_s)
+    omega = 2 * math.pi * hertz
+    tone = coefficients[0] * np.sin(omega * instants) + coefficients[1] * np.cos(omega * instants)
+    final = coefficients[2]
+    error = out - final - np.where(instants >= tone_s, tone, 0.0)
+    checked = (instants > t_en) & (instants <= stop)
+    outside = instants[checked & (np.abs(error) > BAND_V)]
+    last_outside = outside[-1] if len(outside) else t_en
+    return {
+        "wakeup_us": 1e6 * (max(t_ready, last_outside) - t_en),
+        "ready_us": 1e6 * (t_ready - t_en),
+        "band_exit_us": 1e6 * (last_outside - t_en),
+        "final_mv": 1e3 * final,
+    }
+
+
 def power(path, clock_level, vdd):
     columns = read_columns(path, ["time", "clk", "ready", "iavdd", "idvdd"])
     time = columns["time"]
@@ -182,10 +224,11 @@ def power(path, clock_level, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["gain", "wake", "power"])
+    parser.add_argument("what", choices=["gain", "wake", "wake_tone", "power"])
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--start", type=float, help="gain: start of the fit window, s")
+    parser.add_argument("--start", type=float, help="gain, wake_tone: start of the fit window, s")
+    parser.add_argument("--tone", type=float, help="wake_tone: start of the tone, s")
     parser.add_argument("--cycles", type=float, default=2)
     parser.add_argument("--hertz", type=float, default=1e3)
     parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="gain: high-pass time constant, s")
@@ -200,6 +243,10 @@ def main(argv=None):
             figures = gain(args.file, args.start, args.cycles, args.hertz, args.decay, level)
         elif args.what == "wake":
             figures = wake(args.file, args.spacing, level, args.stop)
+        elif args.what == "wake_tone":
+            if args.start is None or args.tone is None:
+                raise MeasureError("wake_tone needs --tone and --start")
+            figures = wake_with_tone(args.file, args.tone, args.start, args.cycles, args.hertz, args.decay, level)
         else:
             figures = power(args.file, level, args.vdd)
     except MeasureError as error:

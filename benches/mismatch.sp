@@ -1,7 +1,8 @@
 clutchband wake-up and gain with mismatch, whole circuit
 
-* One transient serves both figures: the wake-up record with its 20 mV input offset runs to 560 us,
-* then the tone starts in p2 at the high-pass's transient-free phase and two cycles are fitted.
+* One transient serves both figures. The input carries its 20 mV offset from the start, and the tone
+* starts after ready in p2, at the high-pass's transient-free phase. The two-cycle fit gives the gain,
+* and its offset term is the final output against which the wake-up is read.
 .param hp_code = 8
 .param lp_code = 8
 .param t_en = 2u
@@ -9,7 +10,7 @@ clutchband wake-up and gain with mismatch, whole circuit
 .param avdd_ramp = 0
 .param clock_on = 1
 .param tone_amp = 40m
-.param t_tone = {194.5/345.6k + 0.3u}
+.param t_tone = {45.5/345.6k + 0.3u}
 .param tone_phase = {atan(4)}
 
 .include include/harness.spice
@@ -23,7 +24,7 @@ btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 2.58m
+tran 200n 2.15m
 let clk = v(clk)
 let en = v(en_raw)
 let ready = v(ready)

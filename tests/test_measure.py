@@ -167,3 +167,33 @@ def test_wake_record_cut_at_stop_ignores_what_follows(tmp_path):
     assert cut["final_mv"] == pytest.approx(whole["final_mv"], abs=0.05)
     with pytest.raises(measure.MeasureError, match="before"):
         measure.wake(path, 100e-6, VDD / 2, stop_s=900e-6)
+
+
+# WAKE-UP UNDER A TONE
+
+def tone_wake_record(tmp_path, ready_at, residue, tau, final=0.003, tone_start=132e-6):
+    time = np.arange(0, 2.2e-3, 50e-9)
+    t_en, release = 2e-6, 80e-6
+    out = final + residue * np.exp(-(time - release) / tau) * (time >= release)
+    out = out + 0.02 * (time < release) * (time > t_en)
+    out = out + 0.4 * np.sin(2 * math.pi * 1e3 * (time - tone_start) + math.radians(90)) * (time >= tone_start)
+    return write(tmp_path / "tone.txt", {"time": time, "clk": clock(time), "en": step(time, t_en),
+                                          "ready": step(time, ready_at), "outp": 0.9 + out / 2, "outn": 0.9 - out / 2})
+
+
+def test_tone_wake_finds_final_offset_and_slow_residue(tmp_path):
+    # A 637 us residue of 4 mV from 80 us leaves the band at 80 + 637 ln 2 = 521 us, under the tone.
+    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 84e-6, 0.004, 637e-6), 132e-6, 142e-6, 2, 1e3, 637e-6, VDD / 2)
+    assert figures["final_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["wakeup_us"] == pytest.approx(80 + 637 * math.log(2) - 2, abs=3)
+
+
+def test_tone_wake_settled_before_ready_reads_ready(tmp_path):
+    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 95e-6, 0.0005, 100e-6), 132e-6, 142e-6, 2, 1e3, 637e-6, VDD / 2)
+    assert figures["wakeup_us"] == pytest.approx(93, abs=0.1)
+    assert figures["band_exit_us"] < figures["ready_us"]
+
+
+def test_tone_wake_fails_when_ready_comes_after_the_tone(tmp_path):
+    with pytest.raises(measure.MeasureError, match="after the tone"):
+        measure.wake_with_tone(tone_wake_record(tmp_path, 140e-6, 0.0005, 100e-6), 132e-6, 142e-6, 2, 1e3, 637e-6, VDD / 2)

@@ -1,0 +1,55 @@
+Design notes
+============
+
+Failures met while designing the first cut, each with its cause and the fix that went in. Figures
+are from scratch decks at the corner named, on the schematic.
+
+OTA
+---
+
+- Open-loop gain was 42 dB at tt. The cascode bias put the folding nodes at 0.09 V, so the current
+  sinks sat in triode. The self-cascode bias devices were lengthened (L = 16 um NMOS, 4 um PMOS),
+  which gives 69 dB at tt and 68.5 dB at ss_cold.
+- An open-loop test read 46 dB because its 1e6 H feedback inductor loaded the output at 1 Hz. The
+  inductor was raised to 1e12 H. This was a test fault, not a circuit one.
+- GBW was low because the short lvt pair ran at gm/Id of about 17. The pair was widened and the tail
+  raised from 4 to 5 uA, for 4.7 MHz into 1.5 pF. This is still short of the 5 MHz target.
+- The CMFB was attenuated by large sink gates against small sense capacitors. The sinks were made
+  smaller.
+- After power-down the sense capacitors held the full output voltage, so the output woke far from vcm
+  and the summing nodes were caught at 1.13 V. The outputs are now grounded together with the CMFB
+  node in power-down, and the refresh capacitor was doubled, so the capacitors wake uncharged.
+
+Switch networks
+---------------
+
+- A 0.42 um transmission gate measured 855 kohm at vcm at ss, 0 C, 1.62 V, against 32 kohm at tt, a
+  narrow-width threshold effect. Every array switch is now 1 um wide for both devices (126 kohm at
+  ss_cold) and the gain-stage reset 2 um (41 kohm).
+
+Bias
+----
+
+- The bias bench read a start-up time of 29 us at ss_cold. Trapezoidal ringing after the start-up
+  kick appeared as a slow drift of the load current. The bench uses Gear integration.
+- Power-down current was 25 nA at ff, 70 C, through minimum-length off devices (the pd inverter, the
+  start-up enable and the bias_ok driver). They are now 1 um long, for 0.1 nA.
+
+Clock generator
+---------------
+
+- The leak counter miscounted, first as a ripple counter and then as a synchronous counter of
+  dfrtp flip-flops, because the carry raced through the flip-flops on slow clock edges. The counter
+  now uses master and slave latches opened by p1e and p2e, so no path can race.
+- The complement outputs were skewed by 1.5 to 2.3 ns into 0.3 pF. An inverter now sharpens the edge
+  ahead of the output pair. The real loads are nearer 0.1 pF, so the output pair is the smallest
+  kit buffer and inverter that keeps the skew under 1 ns at tt.
+
+Whole-circuit simulation
+------------------------
+
+- A 30 us whole-circuit transient took 12 minutes. ngspice lowers trtol from 7 to 1 for every device
+  as soon as the deck holds an XSPICE device (the sequencer's d_cosim and its bridges), which tripled
+  the timepoints. The sign-off configuration sets ``xtrtol=7`` to keep the default, and uses KLU,
+  device bypass, abstol = 1e-10 and chgtol = 1e-13. Together these run 200 us in about 190 s at tt.
+- The noise bench returns to the sparse solver, because ngspice refuses .noise with KLU.
