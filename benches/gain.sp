@@ -1,7 +1,9 @@
 clutchband gain at 1 kHz, whole circuit
 
 * The tone starts after ready, early in p2, at the phase that leaves the high-pass no transient
-* (tan(phase) = f/f_hp at code 8), and the fit spans two whole cycles.
+* (tan(phase) = f/f_hp at code 8). The fit spans one whole cycle from 300 us later, once the
+* low-pass has settled from the tone's first step. The input is read at the source, ahead of the
+* 10 kohm, where the switching kicks through Cin do not reach it.
 .param hp_code = 8
 .param lp_code = 8
 .param t_en = 2u
@@ -18,17 +20,17 @@ clutchband gain at 1 kHz, whole circuit
 venvelope envelope 0 pwl(0 0 {t_tone} 0 {t_tone + 2n} 1)
 btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_tone}) + {tone_phase})
 
-.save v(clk) v(inp) v(inn) v(outp) v(outn)
+.save v(clk) v(tonep) v(tonen) v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 2.15m
+tran 200n 1.45m
 let clk = v(clk)
-let inp = v(inp)
-let inn = v(inn)
+let srcp = v(tonep)
+let srcn = v(tonen)
 let outp = v(outp)
 let outn = v(outn)
-wrdata gain.txt clk inp inn outp outn
+wrdata gain.txt clk srcp srcn outp outn
 .endc
 .end

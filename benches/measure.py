@@ -95,7 +95,7 @@ def sine_fit(t, y, hertz, decay_s=None):
 
 
 def gain(path, start_s, cycles, hertz, decay_s, clock_level):
-    columns = read_columns(path, ["time", "clk", "inp", "inn", "outp", "outn"])
+    columns = read_columns(path, ["time", "clk", "srcp", "srcn", "outp", "outn"])
     time = columns["time"]
     instants = sample_instants(time, columns["clk"], clock_level)
     stop = start_s + cycles / hertz
@@ -104,7 +104,7 @@ def gain(path, start_s, cycles, hertz, decay_s, clock_level):
     chosen = instants[(instants > start_s) & (instants <= stop)]
     if len(chosen) < 8 * cycles:
         raise MeasureError(f"only {len(chosen)} samples in the fit window")
-    vin = samples(time, columns["inp"] - columns["inn"], chosen)
+    vin = samples(time, columns["srcp"] - columns["srcn"], chosen)
     vout = samples(time, columns["outp"] - columns["outn"], chosen)
     amplitude_in, phase_in, _ = sine_fit(chosen, vin, hertz)
     amplitude_out, phase_out, residue = sine_fit(chosen, vout, hertz, decay_s)
@@ -176,8 +176,10 @@ def wake_with_tone(path, tone_s, start_s, cycles, hertz, decay_s, clock_level):
     """Wake-up read from a record whose tone starts after ready, at the high-pass's transient-free phase.
 
     The fit over the tone gives the final output as its offset term. Before the tone the error is the
-    output less that offset; during the tone it is the output less the fitted tone and the offset, so a
-    residue that is still decaying shows up in it.
+    output less that offset; in the fit window it is the output less the fitted tone and the offset, so a
+    residue that is still decaying shows up in it. Between the tone's start and the fit window the
+    low-pass is still settling from the tone's first step, so nothing is judged there, and an output still
+    outside the band when the tone starts counts as settling only at the fit window's start.
     """
     columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn"])
     time = columns["time"]
@@ -198,9 +200,12 @@ def wake_with_tone(path, tone_s, start_s, cycles, hertz, decay_s, clock_level):
     tone = coefficients[0] * np.sin(omega * instants) + coefficients[1] * np.cos(omega * instants)
     final = coefficients[2]
     error = out - final - np.where(instants >= tone_s, tone, 0.0)
-    checked = (instants > t_en) & (instants <= stop)
+    before = (instants > t_en) & (instants < tone_s)
+    checked = before | window
     outside = instants[checked & (np.abs(error) > BAND_V)]
     last_outside = outside[-1] if len(outside) else t_en
+    if len(outside) and last_outside == instants[before][-1]:
+        last_outside = instants[window][0]
     return {
         "wakeup_us": 1e6 * (max(t_ready, last_outside) - t_en),
         "ready_us": 1e6 * (t_ready - t_en),

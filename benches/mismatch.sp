@@ -1,8 +1,8 @@
 clutchband wake-up and gain with mismatch, whole circuit
 
 * One transient serves both figures. The input carries its 20 mV offset from the start, and the tone
-* starts after ready in p2, at the high-pass's transient-free phase. The two-cycle fit gives the gain,
-* and its offset term is the final output against which the wake-up is read.
+* starts after ready in p2, at the high-pass's transient-free phase. The one-cycle fit from 300 us
+* later gives the gain, and its offset term is the final output against which the wake-up is read.
 .param hp_code = 8
 .param lp_code = 8
 .param t_en = 2u
@@ -19,19 +19,19 @@ clutchband wake-up and gain with mismatch, whole circuit
 venvelope envelope 0 pwl(0 0 {t_tone} 0 {t_tone + 2n} 1)
 btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_tone}) + {tone_phase})
 
-.save v(clk) v(en_raw) v(ready) v(inp) v(inn) v(outp) v(outn)
+.save v(clk) v(en_raw) v(ready) v(tonep) v(tonen) v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 2.15m
+tran 200n 1.45m
 let clk = v(clk)
 let en = v(en_raw)
 let ready = v(ready)
-let inp = v(inp)
-let inn = v(inn)
+let srcp = v(tonep)
+let srcn = v(tonen)
 let outp = v(outp)
 let outn = v(outn)
-wrdata mismatch.txt clk en ready inp inn outp outn
+wrdata mismatch.txt clk en ready srcp srcn outp outn
 .endc
 .end

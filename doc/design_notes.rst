@@ -26,6 +26,11 @@ Switch networks
 - A 0.42 um transmission gate measured 855 kohm at vcm at ss, 0 C, 1.62 V, against 32 kohm at tt, a
   narrow-width threshold effect. Every array switch is now 1 um wide for both devices (126 kohm at
   ss_cold) and the gain-stage reset 2 um (41 kohm).
+- The biquad's gating took 64 gates, and the whole-circuit transient runs in time proportional to
+  its device count. The left plate of each branch now returns to vcm on the complement of its sample
+  gate instead of a gate of its own, which removes 16 gates (48 transistors). The right plate still
+  opens on the early phase before the left plate moves, so bottom-plate sampling holds. With the
+  stand-in OTA at tt the biquad still gives a DC gain of 1.0005 and -3.00 dB at 5 kHz.
 
 Bias
 ----

@@ -38,7 +38,7 @@ def tone_record(tmp_path, gain, start=100e-6, stop=2.2e-3, offset=0.0, decay=0.0
     vout = gain * 0.02 * np.sin(2 * math.pi * 1e3 * (time - start) + math.radians(90)) * (time >= start)
     vout = vout + offset + decay * np.exp(-(time - start) / 637e-6) * (time >= start)
     inp, outp = (vout, vin) if swap else (vin, vout)
-    return write(tmp_path / "gain.txt", {"time": time, "clk": clock(time), "inp": 0.9 + inp / 2, "inn": 0.9 - inp / 2,
+    return write(tmp_path / "gain.txt", {"time": time, "clk": clock(time), "srcp": 0.9 + inp / 2, "srcn": 0.9 - inp / 2,
                                          "outp": 0.9 + outp / 2, "outn": 0.9 - outp / 2})
 
 
@@ -176,24 +176,34 @@ def tone_wake_record(tmp_path, ready_at, residue, tau, final=0.003, tone_start=1
     t_en, release = 2e-6, 80e-6
     out = final + residue * np.exp(-(time - release) / tau) * (time >= release)
     out = out + 0.02 * (time < release) * (time > t_en)
-    out = out + 0.4 * np.sin(2 * math.pi * 1e3 * (time - tone_start) + math.radians(90)) * (time >= tone_start)
+    tone = 0.4 * np.sin(2 * math.pi * 1e3 * (time - tone_start) + math.radians(90)) * (time >= tone_start)
+    # the low-pass's own settling from the tone's first step, over by the fit window
+    tone = tone - 0.4 * np.exp(-(time - tone_start) / 30e-6) * (time >= tone_start)
+    out = out + tone
     return write(tmp_path / "tone.txt", {"time": time, "clk": clock(time), "en": step(time, t_en),
                                           "ready": step(time, ready_at), "outp": 0.9 + out / 2, "outn": 0.9 - out / 2})
 
 
 def test_tone_wake_finds_final_offset_and_slow_residue(tmp_path):
     # A 637 us residue of 4 mV from 80 us leaves the band at 80 + 637 ln 2 = 521 us, under the tone.
-    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 84e-6, 0.004, 637e-6), 132e-6, 142e-6, 2, 1e3, 637e-6, VDD / 2)
+    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 84e-6, 0.004, 637e-6), 132e-6, 432e-6, 1.7, 1e3, 637e-6, VDD / 2)
     assert figures["final_mv"] == pytest.approx(3.0, abs=0.05)
     assert figures["wakeup_us"] == pytest.approx(80 + 637 * math.log(2) - 2, abs=3)
 
 
 def test_tone_wake_settled_before_ready_reads_ready(tmp_path):
-    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 95e-6, 0.0005, 100e-6), 132e-6, 142e-6, 2, 1e3, 637e-6, VDD / 2)
+    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 95e-6, 0.0005, 100e-6), 132e-6, 432e-6, 1.7, 1e3, 637e-6, VDD / 2)
     assert figures["wakeup_us"] == pytest.approx(93, abs=0.1)
     assert figures["band_exit_us"] < figures["ready_us"]
 
 
 def test_tone_wake_fails_when_ready_comes_after_the_tone(tmp_path):
     with pytest.raises(measure.MeasureError, match="after the tone"):
-        measure.wake_with_tone(tone_wake_record(tmp_path, 140e-6, 0.0005, 100e-6), 132e-6, 142e-6, 2, 1e3, 637e-6, VDD / 2)
+        measure.wake_with_tone(tone_wake_record(tmp_path, 140e-6, 0.0005, 100e-6), 132e-6, 432e-6, 1.7, 1e3, 637e-6, VDD / 2)
+
+
+def test_tone_wake_still_outside_at_the_tone_counts_until_the_fit_window(tmp_path):
+    # 20 mV from 80 us with a 637 us decay is still outside at the tone and inside the whole window
+    # only near its end, so the figure is read in the window, never inside the low-pass settling.
+    figures = measure.wake_with_tone(tone_wake_record(tmp_path, 84e-6, 0.003, 200e-6), 132e-6, 432e-6, 1.7, 1e3, 637e-6, VDD / 2)
+    assert figures["wakeup_us"] >= 430 - 2
