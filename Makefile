@@ -40,7 +40,7 @@ unit:
 
 sequencer: build/rtl/sequencer_tb.vvp
 	vvp -n $< | tee build/sequencer_tb.log
-	@tail -n 1 build/sequencer_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$' || { echo "sequencer testbench failed"; exit 1; }
+	@grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/sequencer_tb.log | tail -n 1 | grep -Eq ' 0 failed$$' || { echo "sequencer testbench failed"; exit 1; }
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)
