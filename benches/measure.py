@@ -121,31 +121,34 @@ def gain(path, start_s, cycles, hertz, decay_s, clock_level):
 
 # WAKE-UP
 
-def settled_value(instants, values, spacing_s):
-    """Final value of a geometric residue from three equally spaced averages over whole leak periods.
+def settled_value(instants, values, decay_s, span_s):
+    """Final value and remaining residue from whole-leak-period averages over the end of the record.
 
-    The high-pass leak removes a fixed share of any residue at each leak event, so averages taken over whole
-    leak periods at equal spacing form a geometric sequence around the final value (Aitken's extrapolation).
+    Averages over whole leak periods remove the clock-rate ripple. The residue decays with the known
+    high-pass time constant, so an offset and that one exponential are fitted by least squares; an
+    extrapolation from differences would multiply microvolt errors of the averages a hundredfold.
     """
     period = LEAK_CLOCKS / CLOCK_HZ
     end = instants[-1]
-    averages = []
-    for index in (2, 1, 0):
-        stop = end - index * spacing_s
-        chosen = values[(instants > stop - period) & (instants <= stop)]
-        if len(chosen) < LEAK_CLOCKS - 1:
-            raise MeasureError(f"a settling window ending at {stop:.6g} s holds {len(chosen)} samples, not a whole leak period")
-        averages.append(float(np.mean(chosen)))
-    first, second, third = averages
-    step_early, step_late = second - first, third - second
-    curvature = step_late - step_early
-    if abs(step_late) < 1e-6 or abs(curvature) < 1e-9 or step_late / step_early <= 0 or abs(step_late) >= abs(step_early):
-        # No decaying residue that can be told from ripple: the last average is final.
-        return third, averages
-    return third - step_late ** 2 / curvature, averages
+    count = int(span_s / period + 1e-9)
+    if count < 3:
+        raise MeasureError(f"a settling span of {span_s:.6g} s holds fewer than three leak periods")
+    centres, averages = [], []
+    for index in range(count):
+        stop = end - index * period
+        chosen = (instants > stop - period) & (instants <= stop)
+        if np.count_nonzero(chosen) < LEAK_CLOCKS - 1:
+            raise MeasureError(f"a settling window ending at {stop:.6g} s holds {np.count_nonzero(chosen)} samples, not a whole leak period")
+        centres.append(float(np.mean(instants[chosen])))
+        averages.append(float(np.mean(values[chosen])))
+    centres, averages = np.array(centres), np.array(averages)
+    decay = np.exp(-(centres - centres.min()) / decay_s)
+    matrix = np.vstack([np.ones_like(decay), decay]).T
+    (final, amplitude), *_ = np.linalg.lstsq(matrix, averages, rcond=None)
+    return float(final), float(amplitude * np.exp(-(end - centres.min()) / decay_s))
 
 
-def wake(path, spacing_s, clock_level, stop_s=None):
+def wake(path, span_s, decay_s, clock_level, stop_s=None):
     columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn"])
     time = columns["time"]
     level = clock_level
@@ -157,7 +160,7 @@ def wake(path, spacing_s, clock_level, stop_s=None):
     t_en = first_rise(time, columns["en"], level, "en")
     t_ready = first_rise(time, columns["ready"], level, "ready")
     out = samples(time, columns["outp"] - columns["outn"], instants)
-    final, averages = settled_value(instants, out, spacing_s)
+    final, residue = settled_value(instants, out, decay_s, span_s)
     after = instants > t_en
     outside = instants[after & (np.abs(out - final) > BAND_V)]
     # Still outside at the last sample: the record's length is all that can be said, and it is reported as such.
@@ -168,7 +171,7 @@ def wake(path, spacing_s, clock_level, stop_s=None):
         "ready_us": 1e6 * (t_ready - t_en),
         "band_exit_us": 1e6 * (last_outside - t_en),
         "final_mv": 1e3 * final,
-        "residue_mv": 1e3 * (averages[-1] - final),
+        "residue_mv": 1e3 * residue,
     }
 
 
@@ -236,8 +239,8 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, help="wake_tone: start of the tone, s")
     parser.add_argument("--cycles", type=float, default=2)
     parser.add_argument("--hertz", type=float, default=1e3)
-    parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="gain: high-pass time constant, s")
-    parser.add_argument("--spacing", type=float, default=100e-6, help="wake: spacing of the settling windows, s")
+    parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="high-pass time constant at code 8, s")
+    parser.add_argument("--span", type=float, default=300e-6, help="wake: end of the record over which the final value is fitted, s")
     parser.add_argument("--stop", type=float, help="wake: end of the settling record, s")
     args = parser.parse_args(argv)
     level = args.vdd / 2
@@ -247,7 +250,7 @@ def main(argv=None):
                 raise MeasureError("gain needs --start")
             figures = gain(args.file, args.start, args.cycles, args.hertz, args.decay, level)
         elif args.what == "wake":
-            figures = wake(args.file, args.spacing, level, args.stop)
+            figures = wake(args.file, args.span, args.decay, level, args.stop)
         elif args.what == "wake_tone":
             if args.start is None or args.tone is None:
                 raise MeasureError("wake_tone needs --tone and --start")

@@ -3,12 +3,15 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 They worked failing cases through it by hand and by calculation. A second reading of the plan added
-the cases R1 and R2. Each case below is kept with its fix and the test or run that covers it. The
-status column says what has been run, where, and with what result, and it is updated after each run.
+the cases R1 and R2. The changes made while building the first cut (listed at the end) were reviewed
+the same way, by calculation only, which added C1 to C3. Each case is kept with its fix and the test
+or run that covers it. The status says what has been run, where, and with what result. Figures are
+from the schematic (transistors with estimated wire loads and MIM bottom plates). "Sign-off run"
+means the last whole ``signoff run`` of CI, whose figures the README lists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 6 32 8 26 28
 
    * - ID
      - Failing case
@@ -20,79 +23,120 @@ status column says what has been run, where, and with what result, and it is upd
        at ss_cold and rises 7.4% at ff_hot (gain 19.10 and 20.3 dB).
      - serious
      - Every ratio-setting capacitor is built from 2 x 2 um units.
-     - ``make review`` prints the ratios at the three corners (bench ratios); the gain row runs at
-       ss_cold and ff_hot; tests/test_netlists.py holds every network MIM to the unit size.
-       Status: see below.
+     - ``make review`` prints the ratios (doc/runs/ratios.txt): Cin/Cf = 10, Cl/Cf = 0.075472,
+       G/B = A/B = 0.064516, C/D = F/D = 0.12903 at tt, ss_cold and ff_hot alike, while the unit moves
+       from 9.245 fF to 11.239 and 7.517 fF. tests/test_netlists.py holds every network MIM to the
+       unit. Gain row at the three corners: GAIN_CORNERS.
    * - DR2
-     - With whole units, F = 11.3 Cu cannot be made, and F = 11.3 Cu would make A2 swing 1.43 times
-       the output, beyond +-0.4 V per side at 1.62 V.
+     - F = 11.3 Cu cannot be made from whole units, and it would make A2 swing 1.43 times the output,
+       beyond +-0.4 V per side at 1.62 V.
      - serious
-     - G = A = 8 Cu, C = F = 16 Cu, B = D = 124 Cu: Q = 0.707 and a peak A2 swing of 1.05 times the
-       input.
-     - ``make review`` runs bench swing at ss_cold, a 1.6 Vpp output tone, and prints A2's peak swing.
-       Status: see below.
+     - G = A = 8 Cu, C = F = 16 Cu, B = D = 124 Cu.
+     - ``make review``, bench swing at ss_cold (doc/runs/swing.txt): at 1.68 Vpp differential output
+       A2 peaks at 0.428 V per side against 0.433 V at the output, so A2 swings no more than A3. Both
+       exceed the OTA's +-0.4 V design swing by 30 mV at full scale. Met.
    * - DR3
      - Three switched arrays cannot scale a Fleischer-Laker low-pass: code 4 gives 4.46 kHz with
        1.35 dB of peaking.
      - moderate
      - Four arrays per side (G, A, C, F), all switched by lp_sel.
-     - The model's f_lp at codes 1, 4, 8 and 15. Status: not built yet (model pending).
+     - The model's f_lp at codes 1, 4, 8 and 15. Not run: the model is not built (signoff/pending).
    * - DR4
-     - pd alone followed en; a clock stopped just after en falls, or a short en-low pulse, left the
+     - pd alone followed en, so a clock stopped just after en fell, or a short en-low pulse, left the
        sequencer in RUN with the bias off.
      - serious
-     - en low clears the synchronisers and the state register at once; pd, the resets and ready
-       follow en low directly.
-     - tests/sequencer_tb.sv (en-low pulses, clock stopped after en falls, no unknown output without
-       a clock edge). Status: see below.
+     - en low clears the synchronisers and the state register at once; pd, the resets, fast, the
+       selects and ready follow en low directly.
+     - tests/sequencer_tb.sv (twelve en-low pulses, clock stopped 0.2 clk after en falls, no unknown
+       output with no clock edge): 55 passed, 0 failed. Row sequencer_reset: 0 unknown outputs. The
+       powerdown bench holds en low with clk stopped: 8.85 nA at ff_hot. Met.
    * - DR5
      - RESET was not tied to the bias, so during a 100 us avdd ramp with en high the stage reset at
        0.2 to 0.6 V and ready rose before avdd was up.
      - serious
      - bias_ok from the bias block; RESET counts only after the synchronised bias_ok.
-     - ``make review`` runs bench wake_ramp at ss_cold (avdd ramped over 100 us, en high from
-       t = 0): ready must not rise before the output is within 2 mV. Status: see below.
+     - ``make review``, bench wake_ramp at ss_cold (doc/runs/wake_ramp.txt): ready rises 140.3 us
+       after en, 40 us after the ramp ends, and no output sample leaves the 2 mV band. The circuit is
+       symmetric without mismatch, so this shows that ready waits for the supply, not how a residue
+       settles. Met.
    * - DR6
-     - The biquad left reset with A1's offset on its input and a 5 kHz Butterworth was not settled
+     - The biquad left reset with A1's offset on its input, and a 5 kHz Butterworth was not settled
        by 100 us.
      - serious
      - The biquad leaves reset first with lp_sel at 15; ready follows a 2-clock SETTLE.
-     - Rows wakeup and wakeup_mismatch (8 samples). Status: see below.
+     - Row wakeup: 74.7 us at tt, ss_cold and ff_hot, equal to the ready time, since without mismatch
+       the output carries no residue. Row wakeup_mismatch (8 samples) is the real test:
+       WAKE_MISMATCH.
    * - DR7
      - Code pins in one flop: a 7 to 8 change with bit skew could be read as 15 or 0.
      - minor
      - A code is taken when two successive samples agree; code 0 is taken as 1.
-     - tests/sequencer_tb.sv, bit-skew case. Status: see below.
+     - tests/sequencer_tb.sv, bit-skew and code-0 cases, pass.
    * - DR8
      - The whole-circuit transient was estimated far too slow for CI.
      - serious
-     - The tone starts at the transient-free phase and two cycles are fitted; the model agreement
-       reuses the gain run; benches save only measured nodes.
-     - Bench times recorded in the README from the last whole run. Status: see below.
+     - The tone starts at the transient-free phase; benches save only measured nodes. The gain record
+       was later cut to one fitted cycle (change 5, C1).
+     - Bench times of the sign-off run are in the README: CI_TIMES.
    * - DR9
      - Wake-up line items were wrong.
      - minor
-     - Budget 10 + 10 + 17 + 35 + 6 us, plus 6 us for the bias_ok synchroniser (R2): 84 us.
-     - Row wakeup at every corner. Status: see below.
+     - Budget rewritten; with the bias_ok synchroniser (R2, C3) the worst case is 87 us.
+     - Row wakeup: 74.7 us at every corner. Met.
    * - DR10
      - With 0.1 pF at the summing node, beta = 0.77 and GBW = 1 MHz miss 0.1% settling in 1.35 us.
      - minor
      - beta times GBW of at least 0.85 MHz; GBW of at least 2 MHz.
-     - Rows phase_margin_integrator1 and 2 (bench stability); the settling step transient is not
-       built yet. Status: see below.
+     - Rows phase_margin_integrator1 and 2: 80.9 and 80.5 degrees at worst (ff_hot), crossovers 10 to
+       17 MHz. The step transient that reads the settling error is not built yet (signoff/pending).
    * - R1
-     - The wake bench did not say when the final value is read. A 15 mV residue with the 637 us
-       leak time constant reads as settled if the record ends at 500 us.
+     - The wake bench did not say when the final value is read. A 15 mV residue with the 637 us leak
+       time constant reads as settled if the record ends at 500 us.
      - serious
-     - The final value is extrapolated from three averages over whole leak periods, 100 us apart,
-       which form a geometric sequence around it (benches/measure.py). Both the wake and mismatch
-       benches use it, and the band exit is read against that value.
-     - tests/test_measure.py (a 637 us residue is extrapolated, not taken as final). Status: the
-       test passes.
+     - The final value is fitted over the last 300 us as an offset plus the 637 us exponential, from
+       averages over whole leak periods (benches/measure.py). The mismatch bench takes it as the offset
+       term of the tone fit, which also carries the exponential.
+     - tests/test_measure.py (a 637 us residue is fitted, not taken as final), pass.
    * - R2
      - bias_ok entered the state machine without a synchroniser, so a flag rising at a clock edge
        could leave the machine in no state.
      - serious
-     - A two-flop synchroniser, cleared by en low, and only its output is used; 6 us more in the
-       wake-up budget (84 us).
-     - tests/sequencer_tb.sv (bias_ok rising at a falling clk edge). Status: see below.
+     - A two-flop synchroniser, cleared by en low; only its output leaves BIAS.
+     - tests/sequencer_tb.sv (bias_ok at and just after a falling edge, RESET on the third edge),
+       pass.
+   * - C1
+     - At about 1 s of CPU per simulated microsecond, the gain, wake and mismatch runs need about
+       17,600 CPU-seconds. Eleven runs of 24 minutes on 8 cores cannot finish in under 48 minutes,
+       against the 30-minute aim.
+     - serious
+     - Open. Each mismatch sample is its own run; the gain record is one cycle (1.45 ms).
+     - Sign-off run time: CI_TOTAL. Listed in signoff/pending.
+   * - C2
+     - An Aitken extrapolation from three averages 100 us apart multiplies microvolt errors about
+       a hundredfold: 5 uV in one average moved the final value by 2.4 mV and the wake-up figure from
+       a pass to 385 us.
+     - serious
+     - The final value is a least-squares fit of an offset and the known 637 us exponential.
+     - tests/test_measure.py, the three worked cases, pass.
+   * - C3
+     - bias_ok rising just after a falling edge leaves BIAS only on the third falling edge, so the
+       worst-case wake-up is 87 us, not 84.
+     - minor
+     - Budget corrected to 87 us.
+     - tests/sequencer_tb.sv checks RESET on the third edge after bias_ok rises 0.3 clk after an
+       edge, pass.
+
+Changes reviewed
+----------------
+
+- bias_ok passes a two-flop synchroniser cleared by en low.
+- clock_gen counts in master and slave latches opened by p1e and p2e, and re-times the resets and
+  fast with latches transparent while clk is high.
+- Each biquad branch returns its left plate to vcm on the complement of its sample gate.
+- The OTA pulls its outputs and CMFB node to vss in power-down.
+- The gain bench reads the input at the source, starts its tone at 131.96 us and fits one cycle
+  from 300 us later (1.45 ms record). The mismatch bench runs the same tone over the 20 mV input and
+  reads the wake-up against the fit's offset.
+- Transients run with KLU, device bypass, abstol = 1e-10, chgtol = 1e-13 and trtol kept at 7. A
+  trial at reltol = 2e-3 left a 7 mV rms wander under the tone, so reltol stays at 1e-3. The
+  comparison run at tighter abstol and chgtol that the review asks for has not been made.

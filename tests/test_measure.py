@@ -81,8 +81,9 @@ def wake_record(tmp_path, ready_at, residue, tau, final=0.003, stop=600e-6, ripp
 
 
 def test_settling_read_from_band_exit_when_ready_is_earlier(tmp_path):
-    figures = measure.wake(wake_record(tmp_path, 84e-6, 0.006, 100e-6), 100e-6, VDD / 2)
-    exit_us = 80 + 100 * math.log(0.006 / (measure.BAND_V - 0.0005))
+    # A low-pass residue (45 us) that is gone long before the settling span.
+    figures = measure.wake(wake_record(tmp_path, 84e-6, 0.006, 45e-6), 300e-6, 637e-6, VDD / 2)
+    exit_us = 80 + 45 * math.log(0.006 / (measure.BAND_V - 0.0005))
     assert figures["final_mv"] == pytest.approx(3.0, abs=0.1)
     # The ripple peaks once in a leak period, so the last excursion lies within one leak period of the bound.
     leak_period_us = 1e6 * 16 * PERIOD
@@ -91,22 +92,41 @@ def test_settling_read_from_band_exit_when_ready_is_earlier(tmp_path):
 
 
 def test_settling_read_from_ready_when_the_output_is_already_settled(tmp_path):
-    figures = measure.wake(wake_record(tmp_path, 95e-6, 0.0005, 100e-6, ripple=0), 100e-6, VDD / 2)
+    figures = measure.wake(wake_record(tmp_path, 95e-6, 0.0005, 100e-6, ripple=0), 300e-6, 637e-6, VDD / 2)
     assert figures["wakeup_us"] == pytest.approx(93, abs=0.1)
     assert figures["band_exit_us"] < figures["ready_us"]
 
 
 def test_slow_residue_is_extrapolated_not_taken_as_final(tmp_path):
     # A 637 us residue of 4 mV at release: the last record value is 1.8 mV away from the true final value.
-    figures = measure.wake(wake_record(tmp_path, 84e-6, 0.004, 637e-6, ripple=0), 100e-6, VDD / 2)
+    figures = measure.wake(wake_record(tmp_path, 84e-6, 0.004, 637e-6, ripple=0), 300e-6, 637e-6, VDD / 2)
     assert figures["final_mv"] == pytest.approx(3.0, abs=0.05)
     assert figures["wakeup_us"] > 300
+
+
+def slow_residue_record(tmp_path, residue_at_ready, bump):
+    """A 637 us residue from ready at 84 us, with a small error added to one leak period late in the record."""
+    time = np.arange(0, 560e-6, 50e-9)
+    out = 0.001 + residue_at_ready * np.exp(-(time - 84e-6) / 637e-6) * (time >= 84e-6)
+    period = 16 * PERIOD
+    out = out + bump * ((time > 560e-6 - 1.5 * period - 150e-6) & (time <= 560e-6 - 0.5 * period - 150e-6))
+    return write(tmp_path / "slow.txt", {"time": time, "clk": clock(time), "en": step(time, 2e-6), "ready": step(time, 84e-6),
+                                         "outp": 0.9 + out / 2, "outn": 0.9 - out / 2})
+
+
+@pytest.mark.parametrize("residue, bump, settles_us", [(0.001, 5e-6, 84), (0.0002, 1.5e-6, 84), (0.003, -26e-6, 84 + 637 * math.log(1.5))])
+def test_final_value_is_robust_to_microvolt_errors(tmp_path, residue, bump, settles_us):
+    # Cases where an extrapolation from three averages misread the final value by millivolts.
+    figures = measure.wake(slow_residue_record(tmp_path, residue, bump), 300e-6, 637e-6, VDD / 2)
+    assert figures["final_mv"] == pytest.approx(1.0, abs=0.05)
+    # A slow exponential crosses the band edge 0.3 us later for each microvolt of final-value error.
+    assert figures["wakeup_us"] == pytest.approx(settles_us - 2, abs=10)
 
 
 def test_wake_without_ready_fails(tmp_path):
     path = wake_record(tmp_path, 1.0, 0.006, 100e-6)
     with pytest.raises(measure.MeasureError, match="ready never rises"):
-        measure.wake(path, 100e-6, VDD / 2)
+        measure.wake(path, 300e-6, 637e-6, VDD / 2)
 
 
 # INPUT FILES
@@ -114,7 +134,7 @@ def test_wake_without_ready_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     path = write(tmp_path / "x.txt", {"time": np.arange(10.0), "clk": np.zeros(10)})
     with pytest.raises(measure.MeasureError, match="no column"):
-        measure.wake(path, 100e-6, VDD / 2)
+        measure.wake(path, 300e-6, 637e-6, VDD / 2)
 
 
 def test_garbled_line_fails(tmp_path):
@@ -161,12 +181,12 @@ def test_power_averages_both_supplies_after_ready(tmp_path):
 
 
 def test_wake_record_cut_at_stop_ignores_what_follows(tmp_path):
-    path = wake_record(tmp_path, 84e-6, 0.006, 100e-6, stop=800e-6)
-    whole = measure.wake(path, 100e-6, VDD / 2)
-    cut = measure.wake(path, 100e-6, VDD / 2, stop_s=600e-6)
+    path = wake_record(tmp_path, 84e-6, 0.006, 45e-6, stop=800e-6)
+    whole = measure.wake(path, 300e-6, 637e-6, VDD / 2)
+    cut = measure.wake(path, 300e-6, 637e-6, VDD / 2, stop_s=600e-6)
     assert cut["final_mv"] == pytest.approx(whole["final_mv"], abs=0.05)
     with pytest.raises(measure.MeasureError, match="before"):
-        measure.wake(path, 100e-6, VDD / 2, stop_s=900e-6)
+        measure.wake(path, 300e-6, 637e-6, VDD / 2, stop_s=900e-6)
 
 
 # WAKE-UP UNDER A TONE
