@@ -178,11 +178,11 @@ def wake(path, span_s, decay_s, clock_level, stop_s=None):
 def wake_with_tone(path, tone_s, start_s, cycles, hertz, decay_s, clock_level):
     """Wake-up read from a record whose tone starts after ready, at the high-pass's transient-free phase.
 
-    The fit over the tone gives the final output as its offset term. Before the tone the error is the
-    output less that offset; in the fit window it is the output less the fitted tone and the offset, so a
-    residue that is still decaying shows up in it. Between the tone's start and the fit window the
-    low-pass is still settling from the tone's first step, so nothing is judged there, and an output still
-    outside the band when the tone starts counts as settling only at the fit window's start.
+    The fit over the tone gives the final output as its offset term, and its exponential term carries
+    any residue that still decays with the high-pass. The band is judged only before the tone, because
+    the tone's own distortion and the fit's residue are of the order of the 2 mV band. An output still
+    outside the band when the tone starts leaves it when the fitted exponential falls below the band,
+    and never before the fit window starts; settled_from_fit = 1 says so.
     """
     columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn"])
     time = columns["time"]
@@ -199,21 +199,24 @@ def wake_with_tone(path, tone_s, start_s, cycles, hertz, decay_s, clock_level):
     if np.count_nonzero(window) < 8 * cycles:
         raise MeasureError(f"only {np.count_nonzero(window)} samples in the fit window")
     coefficients, _ = fit_terms(instants[window], out[window], hertz, decay_s)
-    omega = 2 * math.pi * hertz
-    tone = coefficients[0] * np.sin(omega * instants) + coefficients[1] * np.cos(omega * instants)
     final = coefficients[2]
-    error = out - final - np.where(instants >= tone_s, tone, 0.0)
+    error = out - final
     before = (instants > t_en) & (instants < tone_s)
-    checked = before | window
-    outside = instants[checked & (np.abs(error) > BAND_V)]
+    outside = instants[before & (np.abs(error) > BAND_V)]
     last_outside = outside[-1] if len(outside) else t_en
+    from_fit = 0
     if len(outside) and last_outside == instants[before][-1]:
-        last_outside = instants[window][0]
+        # Still outside under the tone: the band exit follows from the fitted exponential residue.
+        window_start = instants[window][0]
+        residue = abs(coefficients[3])
+        last_outside = window_start + (decay_s * math.log(residue / BAND_V) if residue > BAND_V else 0.0)
+        from_fit = 1
     return {
         "wakeup_us": 1e6 * (max(t_ready, last_outside) - t_en),
         "ready_us": 1e6 * (t_ready - t_en),
         "band_exit_us": 1e6 * (last_outside - t_en),
         "final_mv": 1e3 * final,
+        "settled_from_fit": from_fit,
     }
 
 

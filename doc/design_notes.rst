@@ -58,3 +58,22 @@ Whole-circuit simulation
   the timepoints. The sign-off configuration sets ``xtrtol=7`` to keep the default, and uses KLU,
   device bypass, abstol = 1e-10 and chgtol = 1e-13. Together these run 200 us in about 190 s at tt.
 - The noise bench returns to the sparse solver, because ngspice refuses .noise with KLU.
+
+Wake-up with mismatch
+---------------------
+
+- With mismatch the output does not reach its final value by 100 us. In the first two samples of
+  the sign-off run the output sits 9.5 mV and 3.7 mV from its final value (2.1 and 3.0 mV) when the
+  tone starts at 132 us, and the fitted residue leaves the 2 mV band only at about 670 and 490 us.
+  The residue then decays with the 637 us high-pass time constant, so FAST does not reach it. The
+  final offset itself is set by the leak: each leak event injects the charge of its switches into the
+  summing nodes, and a mismatch of 0.1 fC between the sides balances against Cl at about 1.4 mV of
+  output. At reset release the stage starts from zero, not from that offset. Sample 1 also shows a
+  20 mV step at reset release that FAST removes only in part.
+- Not fixed in this cut. The next attempt opens the summing-node side of the leak array on an early
+  phase, shrinks those switches and adds half-size dummies, and lets FAST run at code 15 until the
+  leak equilibrium is reached. The row is listed as unmet in signoff/pending with its figures.
+- The first mismatch bench judged the band under the tone as well, against the fit. The tone's own
+  distortion and the fit's residue (1.4 to 3.5 mV rms) are of the order of the band, so every sample
+  read as unsettled to the end of the record. The band is now judged only before the tone; an output
+  still outside it then leaves the band when the fitted exponential residue falls below 2 mV.

@@ -65,8 +65,8 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - serious
      - The biquad leaves reset first with lp_sel at 15; ready follows a 2-clock SETTLE.
      - Row wakeup: 74.7 us at tt, ss_cold and ff_hot, equal to the ready time, since without mismatch
-       the output carries no residue. Row wakeup_mismatch (8 samples) is the real test:
-       WAKE_MISMATCH.
+       the output carries no residue. Row wakeup_mismatch (8 samples) is the real test, and it is
+       unmet: WAKE_MISMATCH. The cause and the next attempt are in the design notes.
    * - DR7
      - Code pins in one flop: a 7 to 8 change with bit skew could be read as 15 or 0.
      - minor
@@ -95,7 +95,8 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - serious
      - The final value is fitted over the last 300 us as an offset plus the 637 us exponential, from
        averages over whole leak periods (benches/measure.py). The mismatch bench takes it as the offset
-       term of the tone fit, which also carries the exponential.
+       term of the tone fit, which also carries the exponential. The band is judged before the tone;
+       an output still outside it then settles when the fitted exponential falls below 2 mV.
      - tests/test_measure.py (a 637 us residue is fitted, not taken as final), pass.
    * - R2
      - bias_ok entered the state machine without a synchroniser, so a flag rising at a clock edge
