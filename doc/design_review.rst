@@ -26,7 +26,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - ``make review`` prints the ratios (doc/runs/ratios.txt): Cin/Cf = 10, Cl/Cf = 0.075472,
        G/B = A/B = 0.064516, C/D = F/D = 0.12903 at tt, ss_cold and ff_hot alike, while the unit moves
        from 9.245 fF to 11.239 and 7.517 fF. tests/test_netlists.py holds every network MIM to the
-       unit. Gain row at the three corners: GAIN_CORNERS.
+       unit. Gain row in the sign-off run: 19.61 dB at tt, 19.90 dB at ss_cold and 19.71 dB at ff_hot. Met.
    * - DR2
      - F = 11.3 Cu cannot be made from whole units, and it would make A2 swing 1.43 times the output,
        beyond +-0.4 V per side at 1.62 V.
@@ -58,7 +58,8 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - ``make review``, bench wake_ramp at ss_cold (doc/runs/wake_ramp.txt): ready rises 140.3 us
        after en, 40 us after the ramp ends, and no output sample leaves the 2 mV band. The circuit is
        symmetric without mismatch, so this shows that ready waits for the supply, not how a residue
-       settles. Met.
+       settles. The record was made before the final-value fit of C2 replaced the extrapolation; the
+       fit reads the same record the same way (140.3 us, final value within 2 uV of zero). Met.
    * - DR6
      - The biquad left reset with A1's offset on its input, and a 5 kHz Butterworth was not settled
        by 100 us.
@@ -66,7 +67,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - The biquad leaves reset first with lp_sel at 15; ready follows a 2-clock SETTLE.
      - Row wakeup: 74.7 us at tt, ss_cold and ff_hot, equal to the ready time, since without mismatch
        the output carries no residue. Row wakeup_mismatch (8 samples) is the real test, and it is
-       unmet: WAKE_MISMATCH. The cause and the next attempt are in the design notes.
+       unmet: 72 us in one sample and 487 to 1889 us in the other seven, with output offsets of -17 to +64 mV. The cause and the next attempt are in the design notes.
    * - DR7
      - Code pins in one flop: a 7 to 8 change with bit skew could be read as 15 or 0.
      - minor
@@ -77,7 +78,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - serious
      - The tone starts at the transient-free phase; benches save only measured nodes. The gain record
        was later cut to one fitted cycle (change 5, C1).
-     - Bench times of the sign-off run are in the README: CI_TIMES.
+     - Bench times of the sign-off run are in the README: gain 23 to 28 minutes a corner, mismatch 23 to 25 minutes a sample, wake 8 to 9 minutes, the whole CI run 46 minutes on 8 cores.
    * - DR9
      - Wake-up line items were wrong.
      - minor
@@ -111,7 +112,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
        against the 30-minute aim.
      - serious
      - Open. Each mismatch sample is its own run; the gain record is one cycle (1.45 ms).
-     - Sign-off run time: CI_TOTAL. Listed in signoff/pending.
+     - The sign-off run took 46 minutes on 8 cores (the whole CI run, 286 CPU-minutes). Listed in signoff/pending.
    * - C2
      - An Aitken extrapolation from three averages 100 us apart multiplies microvolt errors about
        a hundredfold: 5 uV in one average moved the final value by 2.4 mV and the wake-up figure from

@@ -19,11 +19,62 @@ from power-down in under 100 us, so that the channel can be duty-cycled.
 
 ## Results
 
-Figures come from the schematic (transistors with estimated wire loads and MIM bottom plates)
-unless a row says otherwise. No block is drawn yet, so no figure is from an extracted layout, and
-the model is not built yet. Each figure names the run that made it.
+Every figure below is from the schematic: transistors with estimated wire loads and MIM bottom
+plates. No block is drawn yet, so no figure is from an extracted layout, and the model is not built
+yet. "Sign-off" is the whole `signoff run` of CI on 2026-12-20 (build/signoff/clutchband), and
+"review" is `make review` (its records are in doc/runs/). A range gives the least and greatest
+value over the row's corners or samples.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Status | Run |
+|---|---|---|---|---|---|
+| gain_typical | >= 19.2 and <= 20.2 dB | 19.61 | tt | met | sign-off, schematic |
+| gain | >= 19.2 and <= 20.2 dB | 19.61 to 19.9 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| wakeup | <= 100 us | 74.68 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| phase_margin_gain_stage | >= 60 deg | 89.9 to 89.95 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| phase_margin_integrator1 | >= 60 deg | 80.94 to 85.95 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| phase_margin_integrator2 | >= 60 deg | 80.55 to 84.97 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| phase_margin_common_mode | >= 60 deg | 71.28 to 73 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| bias_startup | <= 20 us | 1.095 to 1.605 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| bias_current | >= 0.1 uA | 0.3976 to 0.6713 | ff_hot, ss_cold, tt | met | sign-off, schematic |
+| active_power | <= 80 uW | 45.74 | tt | met | sign-off, schematic |
+| powerdown_current | <= 200 nA | 8.851 | ff_hot | met | sign-off, schematic |
+| noise | <= 50 uV | 26.59 | tt | met | sign-off, schematic |
+| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.52 to 19.61 | 8 samples at tt | met | sign-off, schematic |
+| wakeup_mismatch | <= 100 us | 71.79 to 1889 | 8 samples at tt | unmet | sign-off, schematic |
+| highpass_corner | >= 237.5 and <= 262.5 Hz | not built | | pending | |
+| lowpass_corner | >= 4750 and <= 5250 Hz | not built | | pending | |
+| thd | <= -55 dB (stretch) | not built | | pending | |
+| model_agreement | <= 0.3 dB | not built | | pending | |
+| sequencer_bench | <= 0 | not built | | pending | |
+| sequencer_reset | <= 0 | 0 | RTL, no corner | met | sign-off, Icarus on the RTL |
+| sequencer_route | <= 0 | not built | | pending | |
+| sequencer_setup | >= 0 ns | not built | | pending | |
+| sequencer_hold | >= 0 ns | not built | | pending | |
+
+The wakeup row holds at every corner because, without mismatch, the output carries no residue
+and settles as ready rises. With mismatch, seven of the eight samples miss 100 us: the leak switches'
+charge-injection mismatch sets output offsets of -17 to +64 mV that the stage reaches only with the
+637 us high-pass (doc/design_notes.rst). The row is listed as unmet in signoff/pending.
+
+Design-review runs, also on the schematic:
+
+| Run | Figure | Corner | Record |
+|---|---|---|---|
+| Capacitor ratios (DR1) | Cin/Cf = 10, Cl/Cf = 0.075472, G/B = A/B = 0.064516, C/D = F/D = 0.12903 at every corner; unit 9.245, 11.239, 7.517 fF | tt, ss_cold, ff_hot | review, doc/runs/ratios.txt |
+| A2 swing at 1.68 Vpp output (DR2) | A2 peak 0.428 V per side, output 0.433 V | ss_cold | review, doc/runs/swing.txt |
+| Wake-up during a 100 us avdd ramp (DR5) | ready at 140.3 us, no output sample outside 2 mV | ss_cold | review, doc/runs/wake_ramp.txt |
+| Noise parts (noise bench) | gain stage 23.5 uVrms, biquad referred to input 12.4 uVrms | tt | sign-off |
+
+
+Run times on 8 cores in the same sign-off run: gain 23, 25 and 28 minutes at tt, ss_cold and
+ff_hot (1.45 ms of whole-circuit transient each), each mismatch sample 23 to 25 minutes, wake 8 to 9
+minutes, the block benches seconds. The whole CI run took 46 minutes (286 CPU-minutes), over the
+30-minute aim, and this is listed in signoff/pending.
+
+The noise figure is an estimate from .noise of the gain stage in its hold state plus the kT/C of the
+biquad's input and feedback branches and the sampled noise of A2's summing node. ngspice has no
+periodic noise analysis, so no switched-capacitor noise folding is simulated beyond these terms.
 
 ## Pins
 
