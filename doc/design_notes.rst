@@ -58,6 +58,19 @@ Whole-circuit simulation
   the timepoints. The sign-off configuration sets ``xtrtol=7`` to keep the default, and uses KLU,
   device bypass, abstol = 1e-10 and chgtol = 1e-13. Together these run 200 us in about 190 s at tt.
 - The noise bench returns to the sparse solver, because ngspice refuses .noise with KLU.
+- A trial at reltol = 2e-3 ran 1.4 times faster but left a slow wander of 7 mV rms under the tone,
+  against 1.5 mV at the default 1e-3, so reltol stays at 1e-3.
+
+Gain measurement
+----------------
+
+- The first gain run read 19.39 dB at tt with a fit residue of 37 mV rms. The tone's first step
+  passes the gain stage at once, but the 5 kHz low-pass takes about 200 us to follow it, so a fit
+  that started 10 us after the tone saw that transient. The fit now starts 300 us after the tone,
+  which reads 19.61 dB with a residue of 1.5 mV.
+- The input read at the pins was 40.5 mV for a 40 mV source, because the switching kicks through
+  Cin reach the pins through the 10 kohm source resistance at the sampling instants. The input is
+  now read at the source.
 
 Wake-up with mismatch
 ---------------------

@@ -10,7 +10,7 @@ xclamp_ok sense pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=
 * BETA MULTIPLIER
 xm1 gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 mult=2 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion, long L for mirror matching
 xm2 gate_p gate_n degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 mult=16 m=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ eight times m1, sets the resistor drop
-xr degen vss vss sky130_fd_pr__res_high_po w=0.35 l=360
+xr degen vss vss sky130_fd_pr__res_high_po w=0.35 l=360 $ sets the reference current with the m2/m1 ratio
 xm3 gate_p gate_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long L, mirror matching and output resistance
 xm4 gate_n gate_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long L, mirror matching and output resistance
 
@@ -24,7 +24,7 @@ xstart_en gate_n pd start_on avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.1
 * reference below half the design current and less above it.
 xmu sense gate_p avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as m4
 xmd sense gate_n detect vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 mult=6 m=6 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ square root of the m2 ratio
-xrd detect vss vss sky130_fd_pr__res_high_po w=0.35 l=360
+xrd detect vss vss sky130_fd_pr__res_high_po w=0.35 l=360 $ copy of the core resistor, so the detector tracks the reference
 xok1_n sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long L, slow input edge
 xok1_p sense_b sense avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long L, slow input edge
 xok2_n bias_ok sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long L, leakage in power-down

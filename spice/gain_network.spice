@@ -7,10 +7,10 @@ xp a onb b avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 
 .subckt gain_network inp inn sump sumn outp outn vcm rhp rhpb lk1 lk1b lk2 lk2b hp_sel0 hp_sel1 hp_sel2 hp_sel3 avdd vss
 
 * INPUT AND FEEDBACK CAPACITORS
-xcinp sump inp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcinn sumn inn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcfp sump outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
-xcfn sumn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
+xcinp sump inp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060 $ 1060 Cu, ten times Cf for 20 dB
+xcinn sumn inn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060 $ 1060 Cu, ten times Cf for 20 dB
+xcfp sump outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106 $ 106 Cu, 8 Cu of leak gives 250 Hz at code 8
+xcfn sumn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106 $ 106 Cu, 8 Cu of leak gives 250 Hz at code 8
 
 * RESET SWITCHES
 xresetpn sump rhp outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ minimum L, 2 um wide to charge Cin quickly from the OTA output at wake-up
@@ -20,31 +20,31 @@ xresetnp sumn rhpb outp avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=
 
 * LEAK GATING
 * connect = lk1 and hp_sel, clear = lk2 or not hp_sel
-xconnectnand0 lk1 hp_sel0 vss vss avdd avdd connect0b sky130_fd_sc_hd__nand2_1
-xconnectinv0 connect0b vss vss avdd avdd connect0 sky130_fd_sc_hd__inv_1
-xclearnand0 lk2b hp_sel0 vss vss avdd avdd clear0 sky130_fd_sc_hd__nand2_1
-xclearinv0 clear0 vss vss avdd avdd clear0b sky130_fd_sc_hd__inv_1
+xconnectnand0 lk1 hp_sel0 vss vss avdd avdd connect0b sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xconnectinv0 connect0b vss vss avdd avdd connect0 sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
+xclearnand0 lk2b hp_sel0 vss vss avdd avdd clear0 sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xclearinv0 clear0 vss vss avdd avdd clear0b sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
 
-xconnectnand1 lk1 hp_sel1 vss vss avdd avdd connect1b sky130_fd_sc_hd__nand2_1
-xconnectinv1 connect1b vss vss avdd avdd connect1 sky130_fd_sc_hd__inv_1
-xclearnand1 lk2b hp_sel1 vss vss avdd avdd clear1 sky130_fd_sc_hd__nand2_1
-xclearinv1 clear1 vss vss avdd avdd clear1b sky130_fd_sc_hd__inv_1
+xconnectnand1 lk1 hp_sel1 vss vss avdd avdd connect1b sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xconnectinv1 connect1b vss vss avdd avdd connect1 sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
+xclearnand1 lk2b hp_sel1 vss vss avdd avdd clear1 sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xclearinv1 clear1 vss vss avdd avdd clear1b sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
 
-xconnectnand2 lk1 hp_sel2 vss vss avdd avdd connect2b sky130_fd_sc_hd__nand2_1
-xconnectinv2 connect2b vss vss avdd avdd connect2 sky130_fd_sc_hd__inv_1
-xclearnand2 lk2b hp_sel2 vss vss avdd avdd clear2 sky130_fd_sc_hd__nand2_1
-xclearinv2 clear2 vss vss avdd avdd clear2b sky130_fd_sc_hd__inv_1
+xconnectnand2 lk1 hp_sel2 vss vss avdd avdd connect2b sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xconnectinv2 connect2b vss vss avdd avdd connect2 sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
+xclearnand2 lk2b hp_sel2 vss vss avdd avdd clear2 sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xclearinv2 clear2 vss vss avdd avdd clear2b sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
 
-xconnectnand3 lk1 hp_sel3 vss vss avdd avdd connect3b sky130_fd_sc_hd__nand2_1
-xconnectinv3 connect3b vss vss avdd avdd connect3 sky130_fd_sc_hd__inv_1
-xclearnand3 lk2b hp_sel3 vss vss avdd avdd clear3 sky130_fd_sc_hd__nand2_1
-xclearinv3 clear3 vss vss avdd avdd clear3b sky130_fd_sc_hd__inv_1
+xconnectnand3 lk1 hp_sel3 vss vss avdd avdd connect3b sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xconnectinv3 connect3b vss vss avdd avdd connect3 sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
+xclearnand3 lk2b hp_sel3 vss vss avdd avdd clear3 sky130_fd_sc_hd__nand2_1 $ minimum drive, gate loads only
+xclearinv3 clear3 vss vss avdd avdd clear3b sky130_fd_sc_hd__inv_1 $ minimum drive, gate loads only
 
 * LEAK ARRAY, P SIDE
-xleakp0 leaktopp0 leakbottomp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1
-xleakp1 leaktopp1 leakbottomp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
-xleakp2 leaktopp2 leakbottomp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
-xleakp3 leaktopp3 leakbottomp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
+xleakp0 leaktopp0 leakbottomp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ 1 Cu, binary leak weight
+xleakp1 leaktopp1 leakbottomp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ 2 Cu, binary leak weight
+xleakp2 leaktopp2 leakbottomp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4 $ 4 Cu, binary leak weight
+xleakp3 leaktopp3 leakbottomp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ 8 Cu, binary leak weight
 
 xswtopp0 leaktopp0 sump connect0 connect0b avdd vss gain_network_tg
 xswbottomp0 leakbottomp0 outn connect0 connect0b avdd vss gain_network_tg
@@ -67,10 +67,10 @@ xcltopp3 leaktopp3 vcm clear3 clear3b avdd vss gain_network_tg
 xclbottomp3 leakbottomp3 vcm clear3 clear3b avdd vss gain_network_tg
 
 * LEAK ARRAY, N SIDE
-xleakn0 leaktopn0 leakbottomn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1
-xleakn1 leaktopn1 leakbottomn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
-xleakn2 leaktopn2 leakbottomn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
-xleakn3 leaktopn3 leakbottomn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
+xleakn0 leaktopn0 leakbottomn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1 $ 1 Cu, binary leak weight
+xleakn1 leaktopn1 leakbottomn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ 2 Cu, binary leak weight
+xleakn2 leaktopn2 leakbottomn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4 $ 4 Cu, binary leak weight
+xleakn3 leaktopn3 leakbottomn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8 $ 8 Cu, binary leak weight
 
 xswtopn0 leaktopn0 sumn connect0 connect0b avdd vss gain_network_tg
 xswbottomn0 leakbottomn0 outp connect0 connect0b avdd vss gain_network_tg

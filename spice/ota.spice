@@ -27,10 +27,10 @@ xbcp vcasp vcasp lowp avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=
 xblp lowp vcasp avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ triode, sets top source drain voltage
 
 * SWITCHED-CAPACITOR CMFB
-xcsensep cmfb outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6
-xcsensen cmfb outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6
-xcrefp topp botp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=12 m=12
-xcrefn topn botn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=12 m=12
+xcsensep cmfb outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6 $ 6 Cu sense, a light load on the output
+xcsensen cmfb outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6 $ 6 Cu sense, a light load on the output
+xcrefp topp botp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=12 m=12 $ 12 Cu refresh, twice the sense for fast convergence
+xcrefn topn botn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=12 m=12 $ 12 Cu refresh, twice the sense for fast convergence
 xsop1 outp p2 botp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum L, switch
 xsop2 outp p2b botp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum L, switch
 xson1 outn p2 botn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum L, switch

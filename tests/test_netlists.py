@@ -62,6 +62,14 @@ def test_every_mosfet_has_junctions_and_a_reason(name):
             assert comment, f"{name}: {words[0]} gives no reason for its size"
 
 
+@pytest.mark.parametrize("name", BLOCKS)
+def test_every_kit_capacitor_resistor_and_cell_gives_a_reason(name):
+    for _, words, comment in cards(name):
+        kit = [word for word in words if re.match(r"sky130_fd_pr__(cap|res)_|sky130_fd_sc_hd__", word)]
+        if words[0][0].lower() == "x" and kit:
+            assert comment, f"{name}: {words[0]} ({kit[0]}) gives no reason for its size"
+
+
 @pytest.mark.parametrize("name", ["gain_network", "biquad_network", "ota"])
 def test_ratio_capacitors_are_whole_units_with_bottom_plates(name):
     plates = {words[1].lower() for _, words, _ in cards(name) if words[0][0].lower() == "c" and words[2].lower() == "vss"}
