@@ -78,7 +78,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - serious
      - The tone starts at the transient-free phase; benches save only measured nodes. The gain record
        was later cut to one fitted cycle (change 5, C1).
-     - Bench times of the sign-off run are in the README: gain 23 to 28 minutes a corner, mismatch 23 to 25 minutes a sample, wake 8 to 9 minutes, the whole CI run 46 minutes on 8 cores.
+     - Bench times of the sign-off run are in the README: gain 23 to 28 minutes a corner, mismatch 23 to 25 minutes a sample, wake 8 to 9 minutes, the whole CI run 48 minutes on 8 cores.
    * - DR9
      - Wake-up line items were wrong.
      - minor
@@ -112,7 +112,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
        against the 30-minute aim.
      - serious
      - Open. Each mismatch sample is its own run; the gain record is one cycle (1.45 ms).
-     - The sign-off run took 46 minutes on 8 cores (the whole CI run, 286 CPU-minutes). Listed in signoff/pending.
+     - The sign-off run took 48 minutes on 8 cores (the whole CI run, about 290 CPU-minutes). Listed in signoff/pending.
    * - C2
      - An Aitken extrapolation from three averages 100 us apart multiplies microvolt errors about
        a hundredfold: 5 uV in one average moved the final value by 2.4 mV and the wake-up figure from

@@ -69,7 +69,7 @@ Design-review runs, also on the schematic:
 
 Run times on 8 cores in the same sign-off run: gain 23, 25 and 28 minutes at tt, ss_cold and
 ff_hot (1.45 ms of whole-circuit transient each), each mismatch sample 23 to 25 minutes, wake 8 to 9
-minutes, the block benches seconds. The whole CI run took 46 minutes (286 CPU-minutes), over the
+minutes, the block benches seconds. The whole CI run took 48 minutes (about 290 CPU-minutes), over the
 30-minute aim, and this is listed in signoff/pending.
 
 The noise figure is an estimate from .noise of the gain stage in its hold state plus the kT/C of the
