@@ -220,7 +220,115 @@ def wake_with_tone(path, tone_s, start_s, cycles, hertz, decay_s, clock_level):
     }
 
 
-def power(path, clock_level, vdd):
+def duty_cycle(path, tone_s, span_s, decay_s, clock_level):
+    """Both wakes of a duty cycle, judged against the final output fitted over the end of the record.
+
+    The first wake is judged up to the tone's start. If it is still outside the band then, the
+    tone's start is all that can be said, and it is reported as the band exit.
+    """
+    columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn", "lk1"])
+    time = columns["time"]
+    level = clock_level
+    instants = sample_instants(time, columns["clk"], level)
+    starts = rising_edges(time, columns["en"], level)
+    stops = falling_edges(time, columns["en"], level)
+    readies = rising_edges(time, columns["ready"], level)
+    if len(starts) != 2 or len(stops) != 1:
+        raise MeasureError(f"en rises {len(starts)} times and falls {len(stops)} times, not a duty cycle")
+    t_first, t_second, t_off = starts[0], starts[1], stops[0]
+    if not t_first < tone_s < t_off < t_second:
+        raise MeasureError("the tone does not start between the first wake and en falling")
+    first_ready = readies[(readies > t_first) & (readies < t_off)]
+    second_ready = readies[readies > t_second]
+    if not len(first_ready) or not len(second_ready):
+        raise MeasureError("ready does not rise in both wakes")
+    if first_ready[0] > tone_s:
+        raise MeasureError(f"ready rises at {first_ready[0]:.6g} s, after the tone starts")
+    out = samples(time, columns["outp"] - columns["outn"], instants)
+    final, residue = settled_value(instants, out, decay_s, span_s)
+    if instants[-1] - span_s < second_ready[0]:
+        raise MeasureError("the final value's fit starts before the second ready")
+
+    def settling(start, ready, stop):
+        window = (instants > start) & (instants < stop)
+        outside = instants[window & (np.abs(out - final) > BAND_V)]
+        last = outside[-1] if len(outside) else start
+        if len(outside) and last == instants[window][-1]:
+            last = stop
+        return max(ready, last) - start
+
+    first = settling(t_first, first_ready[0], tone_s)
+    second = settling(t_second, second_ready[0], instants[-1])
+    return {
+        "wakeup_us": 1e6 * max(first, second),
+        "first_wake_us": 1e6 * first,
+        "second_wake_us": 1e6 * second,
+        "final_mv": 1e3 * final,
+        "residue_mv": 1e3 * residue,
+        "off_output_mv": 1e3 * float(np.interp(t_off, time, columns["outp"] - columns["outn"])),
+        "off_in_leak": int(np.interp(t_off, time, columns["lk1"]) > level),
+    }
+
+
+def falling_edges(time, wave, level):
+    return rising_edges(time, -wave, -level)
+
+
+def stage(path, fit_after_s, decay_s, clock_level):
+    """Leak equilibria and wake-up of the gain stage alone.
+
+    The offset is the output in RESET, where the reset switches close the OTA's unity-gain loop. The
+    reset figure is the first sample after the reset's release, the fast figure the mean of the last
+    two samples of FAST, and the run figure the RUN equilibrium fitted over the end of the record.
+    """
+    columns = read_columns(path, ["time", "clk", "en", "rhp", "fast", "ready", "outp", "outn"])
+    time = columns["time"]
+    level = clock_level
+    instants = sample_instants(time, columns["clk"], level)
+    t_en = first_rise(time, columns["en"], level, "en")
+    t_ready = first_rise(time, columns["ready"], level, "ready")
+    releases = falling_edges(time, columns["rhp"], level)
+    releases = releases[releases > t_en]
+    if not len(releases):
+        raise MeasureError("the reset is never released after en")
+    t_release = releases[0]
+    fast_ends = falling_edges(time, columns["fast"], level)
+    fast_ends = fast_ends[fast_ends > t_release]
+    if not len(fast_ends):
+        raise MeasureError("FAST never ends after the reset's release")
+    t_fast_end = fast_ends[0]
+    if not t_release < t_fast_end <= t_ready:
+        raise MeasureError("the reset, FAST and ready edges are out of order")
+    out = samples(time, columns["outp"] - columns["outn"], instants)
+    in_reset = instants[(instants > t_en) & (instants < t_release)]
+    if len(in_reset) < 2:
+        raise MeasureError("fewer than two samples in RESET")
+    offset = float(np.mean(out[np.isin(instants, in_reset[-2:])]))
+    after_release = np.nonzero(instants > t_release)[0]
+    in_fast = np.nonzero((instants > t_release) & (instants < t_fast_end))[0]
+    if len(in_fast) < 2:
+        raise MeasureError("fewer than two samples in FAST")
+    run_start = t_ready + fit_after_s
+    if instants[-1] - run_start < 3 * LEAK_CLOCKS / CLOCK_HZ:
+        raise MeasureError("the record holds fewer than three leak periods of RUN past the fit's start")
+    final, residue = settled_value(instants, out, decay_s, instants[-1] - run_start)
+    after = instants > t_en
+    outside = instants[after & (np.abs(out - final) > BAND_V)]
+    last_outside = outside[-1] if len(outside) else t_en
+    fast_value = float(np.mean(out[in_fast[-2:]]))
+    return {
+        "ota_offset_mv": 1e3 * offset,
+        "reset_mv": 1e3 * float(out[after_release[0]]),
+        "fast_mv": 1e3 * fast_value,
+        "run_mv": 1e3 * final,
+        "gap_mv": 1e3 * (fast_value - final),
+        "wakeup_us": 1e6 * (max(t_ready, last_outside) - t_en),
+        "ready_us": 1e6 * (t_ready - t_en),
+        "residue_mv": 1e3 * residue,
+    }
+
+
+def power(path, clock_level, vdd, dvdd):
     columns = read_columns(path, ["time", "clk", "ready", "iavdd", "idvdd"])
     time = columns["time"]
     t_ready = first_rise(time, columns["ready"], clock_level, "ready")
@@ -228,22 +336,24 @@ def power(path, clock_level, vdd):
     if time[-1] < stop:
         raise MeasureError("the record ends before 16 clocks after ready")
     inside = (time >= t_ready) & (time <= stop)
-    current = -(columns["iavdd"] + columns["idvdd"])
-    charge = np.trapezoid(current[inside], time[inside])
-    return {"active_power_uw": 1e6 * vdd * charge / (time[inside][-1] - time[inside][0])}
+    drawn = -(vdd * columns["iavdd"] + dvdd * columns["idvdd"])
+    energy = np.trapezoid(drawn[inside], time[inside])
+    return {"active_power_uw": 1e6 * energy / (time[inside][-1] - time[inside][0])}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["gain", "wake", "wake_tone", "power"])
+    parser.add_argument("what", choices=["gain", "wake", "wake_tone", "duty", "stage", "power"])
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--dvdd", type=float, help="power: dvdd, V (default: --vdd)")
     parser.add_argument("--start", type=float, help="gain, wake_tone: start of the fit window, s")
     parser.add_argument("--tone", type=float, help="wake_tone: start of the tone, s")
     parser.add_argument("--cycles", type=float, default=2)
     parser.add_argument("--hertz", type=float, default=1e3)
     parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="high-pass time constant at code 8, s")
     parser.add_argument("--span", type=float, default=300e-6, help="wake: end of the record over which the final value is fitted, s")
+    parser.add_argument("--fit-after", type=float, default=40e-6, help="stage: delay from ready to the start of the equilibrium fit, s")
     parser.add_argument("--stop", type=float, help="wake: end of the settling record, s")
     args = parser.parse_args(argv)
     level = args.vdd / 2
@@ -258,8 +368,14 @@ def main(argv=None):
             if args.start is None or args.tone is None:
                 raise MeasureError("wake_tone needs --tone and --start")
             figures = wake_with_tone(args.file, args.tone, args.start, args.cycles, args.hertz, args.decay, level)
+        elif args.what == "duty":
+            if args.tone is None:
+                raise MeasureError("duty needs --tone")
+            figures = duty_cycle(args.file, args.tone, args.span, args.decay, level)
+        elif args.what == "stage":
+            figures = stage(args.file, args.fit_after, args.decay, level)
         else:
-            figures = power(args.file, level, args.vdd)
+            figures = power(args.file, level, args.vdd, args.vdd if args.dvdd is None else args.dvdd)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -90,3 +90,44 @@ Wake-up with mismatch
   distortion and the fit's residue (1.4 to 3.5 mV rms) are of the order of the band, so every sample
   read as unsettled to the end of the record. The band is now judged only before the tone; an output
   still outside it then leaves the band when the fitted exponential residue falls below 2 mV.
+
+Transient settings
+------------------
+
+- With device bypass, abstol = 1e-10 and chgtol = 1e-13, the gain stage's RUN equilibrium in the
+  short bench (benches/stage_wake.sp, seeds 1 and 2 at tt) sat 6 to 10 mV away from the one found
+  with bypass off, abstol = 1e-12 and chgtol = 1e-15, and its wake-up read 418 us against 74.7 us.
+  The summing node's only DC path is the leak, about 626 Mohm at code 8, so a bypassed device or a
+  current error of 100 pA moves it by tens of millivolts. Both halves carry the same error in a
+  symmetric netlist, which is why the nominal runs hid it. Keeping bypass with the tight abstol and
+  chgtol did not help (10 mV in one sample).
+- Bypass off with abstol = 1e-10 and chgtol = 1e-13 moves the RUN equilibrium by 0.10 and 0.12 mV
+  from the reference and leaves the wake-up unchanged, at 1.45 times the CPU time of the first-cut
+  settings (the reference costs 1.9 times). These are the sign-off settings now. The record is
+  doc/runs/tolerance.txt.
+- Most of the wake-up failure with mismatch in the first cut came from these settings, not from the
+  circuit. In the two samples rerun at the reference settings, the first-cut leak array gave FAST to
+  RUN gaps of 0.25 and -0.08 mV.
+
+Sequencer bridge
+----------------
+
+- At the tight settings the sequencer sometimes left RESET and FAST up to three clocks early. The
+  bridge that feeds it had an undefined band from 0.3 to 0.7 of dvdd. When an analog timepoint fell
+  inside the band on a clock edge, the edge reached the RTL as 1 -> x -> 0, and the flops counted it
+  twice. The bridge now has one threshold at half of dvdd, and every run since shows RESET at 6
+  clocks, FAST at 12 and ready 74.68 us after en.
+
+Leak array, attempt 2
+---------------------
+
+- Following the review of the first cut, each bit of the leak array is now 2^k unit cells in
+  effect: the four switches of a bit have 2^k fingers of the 1 um unit switch, the bit's gating
+  cells are sized 1, 2, 4 and 8, and the estimated straps are 2.5 fF per unit on either plate. The
+  switch charge and top-plate parasitic per unit of leak capacitance are then the same at code 15 in
+  FAST and at the pin code in RUN. The summing-node side opens on lk1 and p1e, about 10 ns before the
+  output side, and every unit is cleared to vcm while rhp is high (clear = lk2 or rhp or not hp_sel).
+- At the reference settings, seeds 1 and 2 gave FAST to RUN gaps of 0.62 and -0.25 mV and a wake-up
+  equal to the ready time, 74.7 us. The gap is set by the random part of the switch charge, which
+  does not scale exactly between codes, so it does not vanish. The 16-seed record is in
+  doc/runs/stage_wake_tt.txt.

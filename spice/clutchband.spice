@@ -8,7 +8,7 @@ xclock clk rst_hp rst_lp fast p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b 
 
 * SIGNAL PATH
 xgain inp inn midp midn vcm ibn1 rhp rhpb lk1 lk1b lk2 lk2b hp_sel0 hp_sel1 hp_sel2 hp_sel3
-+ p1 p1b p2 p2b pd avdd vss gain_stage
++ p1 p1b p2 p2b p1e pd avdd vss gain_stage
 xbiquad midp midn outp outn vcm ibn2 ibn3 rlp rlpb p1 p1b p2 p2b p1e p1eb p2e p2eb
 + lp_sel0 lp_sel1 lp_sel2 lp_sel3 pd avdd vss biquad
 

@@ -177,7 +177,9 @@ def test_power_averages_both_supplies_after_ready(tmp_path):
     iavdd = np.where(time > 80e-6, -30e-6, -1e-6)
     idvdd = np.full_like(time, -2e-6)
     path = write(tmp_path / "p.txt", {"time": time, "clk": clock(time), "ready": step(time, 90e-6), "iavdd": iavdd, "idvdd": idvdd})
-    assert measure.power(path, VDD / 2, VDD)["active_power_uw"] == pytest.approx(1.8 * 32, rel=1e-3)
+    assert measure.power(path, VDD / 2, VDD, VDD)["active_power_uw"] == pytest.approx(1.8 * 32, rel=1e-3)
+    assert measure.power(path, VDD / 2, 1.62, 1.98)["active_power_uw"] == pytest.approx(1.62 * 30 + 1.98 * 2, rel=1e-3)
+    assert measure.power(path, VDD / 2, 1.98, 1.62)["active_power_uw"] == pytest.approx(1.98 * 30 + 1.62 * 2, rel=1e-3)
 
 
 def test_wake_record_cut_at_stop_ignores_what_follows(tmp_path):
@@ -227,3 +229,90 @@ def test_tone_wake_still_outside_at_the_tone_counts_until_the_fit_window(tmp_pat
     # only near its end, so the figure is read in the window, never inside the low-pass settling.
     figures = measure.wake_with_tone(tone_wake_record(tmp_path, 84e-6, 0.003, 200e-6), 132e-6, 432e-6, 1.7, 1e3, 637e-6, VDD / 2)
     assert figures["wakeup_us"] >= 430 - 2
+
+
+# DUTY CYCLE
+
+def duty_record(tmp_path, first_residue=0.0, second_residue=0.0, tau=20e-6, final=0.003, fall_in_leak=True, stop=780e-6,
+                single=False):
+    time = np.arange(0, stop, 50e-9)
+    t_first, tone_start, t_off, t_second = 2e-6, 107e-6, 330e-6, 350e-6
+    first_release, second_release = 60e-6, 408e-6
+    en = step(time, t_first) * ((time < t_off) | (time >= t_second) | single)
+    ready = step(time, 79e-6) * (time < t_off) + step(time, t_second + 77e-6)
+    out = np.full_like(time, final)
+    out += first_residue * np.exp(-(time - first_release) / tau) * (time >= first_release) * (time < t_off)
+    out += 0.3 * np.sin(2 * math.pi * 1e3 * (time - tone_start)) * (time >= tone_start) * (time < t_off)
+    out += second_residue * np.exp(-(time - second_release) / tau) * (time >= second_release)
+    out += 0.05 * ((time > t_first) & (time < first_release)) + 0.05 * ((time >= t_off) & (time < second_release))
+    leak = np.where((np.abs(time - t_off) < 0.5e-6) == fall_in_leak, VDD, 0.0)
+    return write(tmp_path / "duty.txt", {"time": time, "clk": clock(time), "en": en, "ready": ready,
+                                          "outp": 0.9 + out / 2, "outn": 0.9 - out / 2, "lk1": leak})
+
+
+def test_duty_cycle_settled_wakes_read_their_ready_times(tmp_path):
+    figures = measure.duty_cycle(duty_record(tmp_path), 107e-6, 300e-6, 637e-6, VDD / 2)
+    assert figures["first_wake_us"] == pytest.approx(77, abs=0.1)
+    assert figures["second_wake_us"] == pytest.approx(77, abs=0.1)
+    assert figures["final_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["off_in_leak"] == 1
+
+
+def test_duty_cycle_takes_the_worse_wake_in_either_order(tmp_path):
+    # 10 mV decaying with 20 us leaves the 2 mV band 20 ln 5 = 32 us after release.
+    late_second = measure.duty_cycle(duty_record(tmp_path, second_residue=0.01), 107e-6, 300e-6, 637e-6, VDD / 2)
+    assert late_second["second_wake_us"] == pytest.approx(408 + 32.2 - 350, abs=0.5)
+    assert late_second["wakeup_us"] == late_second["second_wake_us"]
+    late_first = measure.duty_cycle(duty_record(tmp_path, first_residue=0.01, tau=15e-6), 107e-6, 300e-6, 637e-6, VDD / 2)
+    assert late_first["first_wake_us"] == pytest.approx(60 + 15 * math.log(5) - 2, abs=0.5)
+    assert late_first["wakeup_us"] == late_first["first_wake_us"]
+
+
+def test_duty_cycle_first_wake_still_outside_at_the_tone_reads_the_tone(tmp_path):
+    figures = measure.duty_cycle(duty_record(tmp_path, first_residue=0.02, tau=637e-6), 107e-6, 300e-6, 637e-6, VDD / 2)
+    assert figures["first_wake_us"] == pytest.approx(105, abs=0.1)
+
+
+def test_duty_cycle_reports_an_off_edge_outside_a_leak_event(tmp_path):
+    assert measure.duty_cycle(duty_record(tmp_path, fall_in_leak=False), 107e-6, 300e-6, 637e-6, VDD / 2)["off_in_leak"] == 0
+
+
+def test_duty_cycle_without_a_second_wake_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not a duty cycle"):
+        measure.duty_cycle(duty_record(tmp_path, single=True), 107e-6, 300e-6, 637e-6, VDD / 2)
+
+
+# GAIN STAGE ALONE
+
+def stage_record(tmp_path, offset=0.002, reset_step=0.004, fast_gap=0.0, run=0.001, stop=420e-6):
+    time = np.arange(0, stop, 50e-9)
+    t_en, release, fast_end, ready_at = 2e-6, 40e-6, 75e-6, 81e-6
+    out = np.where(time < release, offset, run + fast_gap)
+    out = out + reset_step * np.exp(-(time - release) / 22e-6) * (time >= release)
+    out = out - fast_gap * (1 - np.exp(-(time - fast_end) / 637e-6)) * (time >= fast_end)
+    columns = {"time": time, "clk": clock(time), "en": step(time, t_en), "rhp": VDD - step(time, release),
+               "fast": step(time, release) - step(time, fast_end), "ready": step(time, ready_at),
+               "outp": 0.9 + out / 2, "outn": 0.9 - out / 2}
+    return write(tmp_path / "stage.txt", columns)
+
+
+def test_stage_reads_offset_equilibria_and_gap(tmp_path):
+    figures = measure.stage(stage_record(tmp_path, fast_gap=0.004), 40e-6, 637e-6, VDD / 2)
+    assert figures["ota_offset_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["run_mv"] == pytest.approx(1.0, abs=0.05)
+    # the last two samples of FAST, about 34 us after the release
+    assert figures["fast_mv"] == pytest.approx(5.0 + 4 * math.exp(-34 / 22), abs=0.25)
+    assert figures["gap_mv"] == pytest.approx(figures["fast_mv"] - figures["run_mv"])
+    # A 4 mV gap decaying with 637 us leaves the 2 mV band 637 ln 2 = 442 us after FAST: past the record.
+    assert figures["wakeup_us"] > 400
+
+
+def test_stage_without_a_gap_wakes_at_ready(tmp_path):
+    figures = measure.stage(stage_record(tmp_path, reset_step=0.0), 40e-6, 637e-6, VDD / 2)
+    assert figures["wakeup_us"] == pytest.approx(79, abs=0.1)
+    assert figures["gap_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_stage_record_too_short_for_the_fit_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="fewer than three leak periods"):
+        measure.stage(stage_record(tmp_path, stop=200e-6), 40e-6, 637e-6, VDD / 2)

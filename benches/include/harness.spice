@@ -4,11 +4,14 @@
 .param period = {1/345.6k}
 .param vincm = 0.9
 .param rsource = 10k
+.param duty = 0
+.param t_arm = 1
+.param t_off = 20u
 
 * SUPPLIES
 * avdd_ramp > 0 ramps avdd from 0 V, as at the recorder's power-up.
 vavdd avdd 0 pwl(0 {avdd_ramp > 0 ? 0 : vdd} {max(avdd_ramp, 1n)} {vdd})
-vdvdd dvdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 vbench vbench 0 {vdd}
 * The recorder's reference buffer, about 1 kohm at the switching edges.
 vref vref 0 {vdd/2}
@@ -25,45 +28,24 @@ rsn tonen inn {rsource}
 
 * CLOCK
 * The recorder's clock recovery, powered apart so that its power is not the filter's.
-vclock clock_raw 0 pulse(0 {vdd*clock_on} 0 2n 2n {period/2 - 2n} {period})
-xclkbuf clock_raw vss vss vbench vbench clk sky130_fd_sc_hd__buf_2
+vclocksup clocksup 0 {dvdd}
+vclock clock_raw 0 pulse(0 {dvdd*clock_on} 0 2n 2n {period/2 - 2n} {period})
+xclkbuf clock_raw vss vss clocksup clocksup clk sky130_fd_sc_hd__buf_2
 vvss vss 0 0
 
-* SEQUENCER
-ven en_raw 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
-vhp3 hpc3 0 {vdd * (floor(hp_code/8) - 2*floor(hp_code/16))}
-vhp2 hpc2 0 {vdd * (floor(hp_code/4) - 2*floor(hp_code/8))}
-vhp1 hpc1 0 {vdd * (floor(hp_code/2) - 2*floor(hp_code/4))}
-vhp0 hpc0 0 {vdd * (hp_code - 2*floor(hp_code/2))}
-vlp3 lpc3 0 {vdd * (floor(lp_code/8) - 2*floor(lp_code/16))}
-vlp2 lpc2 0 {vdd * (floor(lp_code/4) - 2*floor(lp_code/8))}
-vlp1 lpc1 0 {vdd * (floor(lp_code/2) - 2*floor(lp_code/4))}
-vlp0 lpc0 0 {vdd * (lp_code - 2*floor(lp_code/2))}
-aseq_in [clk en_raw bias_ok hpc3 hpc2 hpc1 hpc0 lpc3 lpc2 lpc1 lpc0]
-+ [d_clk d_en d_bias_ok d_hp3 d_hp2 d_hp1 d_hp0 d_lp3 d_lp2 d_lp1 d_lp0] seq_in
-.model seq_in adc_bridge(in_low = {0.3*vdd} in_high = {0.7*vdd} rise_delay = 1e-10 fall_delay = 1e-10)
-aseq [d_clk d_en d_bias_ok d_hp3 d_hp2 d_hp1 d_hp0 d_lp3 d_lp2 d_lp1 d_lp0]
-+ [d_pd d_rst_hp d_rst_lp d_fast d_ready d_hs3 d_hs2 d_hs1 d_hs0 d_ls3 d_ls2 d_ls1 d_ls0] sequencer
-.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/sequencer_cosim.vvp"]
-aseq_out [d_pd d_rst_hp d_rst_lp d_fast d_ready d_hs3 d_hs2 d_hs1 d_hs0 d_ls3 d_ls2 d_ls1 d_ls0]
-+ [q_pd q_rst_hp q_rst_lp q_fast q_ready q_hs3 q_hs2 q_hs1 q_hs0 q_ls3 q_ls2 q_ls1 q_ls0] seq_out
-.model seq_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = 0 t_rise = 1n t_fall = 1n)
+* ENABLE
+* With duty = 1 the bench runs a duty cycle: en falls at the first leak connect after t_arm, inside
+* the leak event, and rises again t_off later. trip and timer are bench state, not circuit nodes.
+ven en_first 0 pwl(0 0 {t_en} 0 {t_en + 2n} {dvdd})
+btrip 0 trip i = {duty} * ((v(xdut.lk1) > {dvdd/2} && time > {t_arm} && v(trip) < 1) ? 5u : 0)
+ctrip trip 0 1p
+rtrip trip 0 1t
+btimer 0 timer i = v(trip) > 0.5 ? 1u : 0
+ctimer timer 0 20p
+rtimer timer 0 1t
+ben en_raw 0 v = v(en_first) * (v(trip) < 0.5 || v(timer) > {t_off * 0.05meg})
 
-* The sequencer's output cells, from the kit, give the analog blocks real edges.
-xo_pd q_pd vss vss dvdd dvdd pd sky130_fd_sc_hd__buf_2
-xo_rhp q_rst_hp vss vss dvdd dvdd rst_hp sky130_fd_sc_hd__buf_2
-xo_rlp q_rst_lp vss vss dvdd dvdd rst_lp sky130_fd_sc_hd__buf_2
-xo_fast q_fast vss vss dvdd dvdd fast sky130_fd_sc_hd__buf_2
-xo_ready q_ready vss vss dvdd dvdd ready sky130_fd_sc_hd__buf_2
-xo_hs3 q_hs3 vss vss dvdd dvdd hp_sel3 sky130_fd_sc_hd__buf_2
-xo_hs2 q_hs2 vss vss dvdd dvdd hp_sel2 sky130_fd_sc_hd__buf_2
-xo_hs1 q_hs1 vss vss dvdd dvdd hp_sel1 sky130_fd_sc_hd__buf_2
-xo_hs0 q_hs0 vss vss dvdd dvdd hp_sel0 sky130_fd_sc_hd__buf_2
-xo_ls3 q_ls3 vss vss dvdd dvdd lp_sel3 sky130_fd_sc_hd__buf_2
-xo_ls2 q_ls2 vss vss dvdd dvdd lp_sel2 sky130_fd_sc_hd__buf_2
-xo_ls1 q_ls1 vss vss dvdd dvdd lp_sel1 sky130_fd_sc_hd__buf_2
-xo_ls0 q_ls0 vss vss dvdd dvdd lp_sel0 sky130_fd_sc_hd__buf_2
-cready ready vss 5f
+.include sequencer.spice
 
 * DEVICE UNDER TEST
 .include ../../spice/clutchband.spice
