@@ -1,24 +1,24 @@
 .subckt ota inp inn outp outn vcm ibias p1 p1b p2 p2b pd avdd vss
 
 * INPUT PAIR AND TAIL
-xtail tail ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=20 $ 5 uA, twenty reference units
-xinp foldn inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 m=8 $ weak inversion for gm/Id
-xinn foldp inn tail avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 m=8 $ weak inversion for gm/Id
+xtail tail ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=20 m=20 $ 5 uA, twenty reference units
+xinp foldn inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 mult=8 m=8 $ weak inversion for gm/Id
+xinn foldp inn tail avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 mult=8 m=8 $ weak inversion for gm/Id
 
 * FOLDED CASCODE
-xtopp srcp ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=3 $ 0.75 uA, three reference units
-xtopn srcn ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=3 $ 0.75 uA, three reference units
+xtopp srcp ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=3 m=3 $ 0.75 uA, three reference units
+xtopn srcn ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=3 m=3 $ 0.75 uA, three reference units
 xcasp outp vcasp srcp avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode, moderate L for output resistance
 xcasn outn vcasp srcn avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode, moderate L for output resistance
 xcnp outp vcasn foldp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode, moderate L for output resistance
 xcnn outn vcasn foldn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode, moderate L for output resistance
-xsinkp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=13 $ 3.25 uA, thirteen units of the vbn diode
-xsinkn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=13 $ 3.25 uA, thirteen units of the vbn diode
+xsinkp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 mult=13 m=13 $ 3.25 uA, thirteen units of the vbn diode
+xsinkn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 mult=13 m=13 $ 3.25 uA, thirteen units of the vbn diode
 
 * BIAS BRANCHES
-xref ibias ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 $ reference diode, 0.5 uA
-xfeedn vbn ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 $ 0.5 uA into vbn diode
-xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=2 $ two sink units, long L for output resistance
+xref ibias ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ reference diode, 0.5 uA
+xfeedn vbn ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ 0.5 uA into vbn diode
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 mult=2 m=2 $ two sink units, long L for output resistance
 xfeedc vcasn ibias avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.25 uA
 xbcn vcasn vcasn lown vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ cascode current density
 xbln lown vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ triode, sets sink drain voltage
@@ -57,27 +57,4 @@ xclcmfb cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.
 xclop outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum L, clamp
 xclon outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum L, clamp
 
-* MIM BOTTOM PLATES
-cbotsp outp vss 2.2f
-cbotsn outn vss 2.2f
-cbotrp botp vss 4.4f
-cbotrn botn vss 4.4f
-
-* WIRE LOADS
-cwtail tail vss 6f
-cwfoldp foldp vss 4f
-cwfoldn foldn vss 4f
-cwsrcp srcp vss 2f
-cwsrcn srcn vss 2f
-cwvcasp vcasp vss 4f
-cwvcasn vcasn vss 4f
-cwvbn vbn vss 6f
-cwlown lown vss 2f
-cwlowp lowp vss 2f
-cwcmfb cmfb vss 8f
-cwtopp topp vss 3f
-cwtopn topn vss 3f
-cwbotp botp vss 3f
-cwbotn botn vss 3f
-cwpdb pdb vss 5f
 .ends

@@ -70,7 +70,9 @@ def test_every_kit_capacitor_resistor_and_cell_gives_a_reason(name):
             assert comment, f"{name}: {words[0]} ({kit[0]}) gives no reason for its size"
 
 
-@pytest.mark.parametrize("name", ["gain_network", "biquad_network", "ota"])
+# Drawn blocks (ota, gain_network) take their bottom plates and wiring from extraction, so only the
+# schematic networks carry estimated ones.
+@pytest.mark.parametrize("name", ["biquad_network"])
 def test_ratio_capacitors_are_whole_units_with_bottom_plates(name):
     plates = {words[1].lower() for _, words, _ in cards(name) if words[0][0].lower() == "c" and words[2].lower() == "vss"}
     for _, words, _ in cards(name):
@@ -102,3 +104,23 @@ def test_biquad_network_capacitors():
     for summing, output in (("s1p", "v1n"), ("s1n", "v1p"), ("s2p", "v2n"), ("s2n", "v2p")):
         assert units_between("biquad_network", summing, output) == 124
     assert units("biquad_network") == 2 * (124 + 124 + 15 + 15 + 30 + 30)
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_every_multiplied_device_carries_its_mismatch_count(name):
+    for _, words, _ in cards(name):
+        sizes = values(words)
+        if words[0][0].lower() == "x" and ("m" in sizes or "mult" in sizes):
+            assert sizes.get("mult") == sizes.get("m"), f"{name}: {words[0]} gives m={sizes.get('m')} but mult={sizes.get('mult')}"
+
+
+def test_leak_switches_scale_with_the_weight():
+    # The leak equilibrium is the same at every code only if switch charge and top-plate parasitic
+    # are in proportion to each bit's capacitance. The drawn straps are checked in the extraction.
+    elements = {words[0].lower(): words for _, words, _ in cards("gain_network")}
+    for side in "pn":
+        for bit in range(4):
+            weight = 2 ** bit
+            assert values(elements[f"xleak{side}{bit}"])["m"] == str(weight)
+            for switch in ("xswtop", "xswbottom", "xcltop", "xclbottom"):
+                assert values(elements[f"{switch}{side}{bit}"])["units"] == str(weight), f"{switch}{side}{bit}"
