@@ -1,12 +1,15 @@
-clutchband input-referred noise, estimate from .noise plus kT/C
+clutchband input-referred noise, estimate from .noise plus kT/C and sampled-noise terms
 
-* ngspice has no periodic noise analysis, so the figure is an estimate built from three parts:
+* ngspice has no periodic noise analysis, so the figure is an estimate from .noise plus kT/C and
+* sampled-noise terms, in four parts:
 * 1. .noise of the gain stage in its hold state, A1 and the leak, integrated from 250 Hz to 5 kHz
 *    at the input. The leak is represented by its average resistance, 1/(Cl f_leak) at code 8.
 * 2. kT/C of the biquad's input and feedback branches (G and A), sampled and transferred once a
 *    clock on each side, spread evenly to fs/2, and referred to the input through the gain of 10.
 * 3. The noise of A2's summing node in its transfer phase, integrated over all frequencies by
 *    .noise, frozen onto G and A at the end of the phase and referred the same way.
+* 4. A1's wideband output noise, which G samples once a clock. It is integrated over all
+*    frequencies, spread evenly to fs/2 and referred the same way.
 * The branches of the second integrator are left out, because the first integrator's gain shapes
 * them away from the band.
 
@@ -79,14 +82,35 @@ let gain_stage_uv = 1e6 * inoise_total
 noise v(s2p, s2n) vdummy dec 10 1 1g
 setplot noise4
 let summing_v2 = onoise_total^2
+
+* A1 OUTPUT NOISE, WHOLE BAND
+* The closed-loop pole is near 0.3 MHz. The integral is taken to 10 MHz, 100 MHz and 1 GHz to
+* show that it has converged, and the last is used.
+noise v(o1p, o1n) vdiff dec 20 1 10meg
+setplot noise6
+let a1_output_10meg_uv = 1e6 * onoise_total
+noise v(o1p, o1n) vdiff dec 20 1 100meg
+setplot noise8
+let a1_output_100meg_uv = 1e6 * onoise_total
+noise v(o1p, o1n) vdiff dec 20 1 1g
+setplot noise10
+let a1_output_1g_uv = 1e6 * onoise_total
+
+* SAMPLED TERMS, REFERRED TO THE INPUT
 let share = (5k - 250) / (345.6k / 2)
 let g = 8 * ac1.cu
 let a = 8 * ac1.cu
 let ktc_v2 = share * 2 * 2 * op1.kt * (1 / g + a / g^2)
-let ota_v2 = share * summing_v2 * ((g + a) / g)^2
+let ota_v2 = share * noise4.summing_v2 * ((g + a) / g)^2
 let biquad_uv = 1e6 * sqrt(ktc_v2 + ota_v2) / 10
+let folded_uvrms = sqrt(share) * a1_output_1g_uv / 10
+
+* TOTAL
 let gain_stage_uv = noise2.gain_stage_uv
-let noise_uvrms = sqrt(gain_stage_uv^2 + biquad_uv^2)
-print gain_stage_uv biquad_uv noise_uvrms
+let noise_uvrms = sqrt(gain_stage_uv^2 + biquad_uv^2 + folded_uvrms^2)
+let a1_output_10meg_uv = noise6.a1_output_10meg_uv
+let a1_output_100meg_uv = noise8.a1_output_100meg_uv
+print a1_output_10meg_uv a1_output_100meg_uv a1_output_1g_uv
+print gain_stage_uv biquad_uv folded_uvrms noise_uvrms
 .endc
 .end
