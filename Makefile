@@ -1,5 +1,8 @@
 # clutchband build and verification
 
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 CONFIG := signoff/clutchband.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -9,7 +12,7 @@ SIM_OUT = build/sim/$@
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all rtl typ corners test unit sequencer signoff pending review clean
+.PHONY: all rtl typ corners test unit sequencer signoff pending review layout crossed clean
 
 all: rtl
 
@@ -29,9 +32,24 @@ typ: rtl
 	signoff sim $(CONFIG) gain wake --corner tt --out $(SIM_OUT) | tee build/typ.log
 	@grep -E '^\s*(gain_1k_db|wakeup_us|active_power_uw)\b' build/typ.log || { echo "typ: no figures"; exit 1; }
 
-corners: rtl
+# The gain stage's mismatch run: the short bench over 16 fixed seeds, recorded with its spread.
+corners: rtl layout
+	mkdir -p doc/runs
 	signoff sim $(CONFIG) gain wake --corner $(corner_name) $(corner_at) --out $(SIM_OUT) | tee build/corners.log
-	signoff sim $(CONFIG) mismatch --corner tt --out $(SIM_OUT)-mismatch | tee -a build/corners.log
+	{ echo "# Written by make corners: signoff sim stage_wake --samples 16 at $(corner_name) $(corner_at)"; \
+	  signoff sim $(CONFIG) stage_wake --corner $(corner_name) $(corner_at) --samples 16 -j $(JOBS) --out $(SIM_OUT)-stage 2>&1; \
+	  $(PYTHON) benches/spread.py $(SIM_OUT)-stage/spec/stage_wake; } | tee doc/runs/stage_wake_$(corner_name).txt
+
+# LAYOUT
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/ota.py build/layout/ota.gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON_EXE) layout/gain_network.py build/layout/gain_network.gds
+	signoff extract signoff/gain_network.toml gain_network
+	$(PYTHON) layout/merge_extracted.py build/extracted/ota.spice build/extracted/ota_merged.spice
+	$(PYTHON) layout/merge_extracted.py build/extracted/gain_network.spice build/extracted/gain_network_merged.spice
 
 # TESTS
 unit:
@@ -42,8 +60,11 @@ sequencer: build/rtl/sequencer_tb.vvp
 	vvp -n $< | tee build/sequencer_tb.log
 	@grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/sequencer_tb.log | tail -n 1 | grep -Eq ' 0 failed$$' || { echo "sequencer testbench failed"; exit 1; }
 
-signoff: rtl
-	signoff run $(CONFIG) -j $(JOBS)
+signoff: rtl layout
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -63,6 +84,25 @@ review: rtl
 	  signoff sim $(CONFIG) swing --corner ss_cold --out build/sim/swing 2>&1; } | tee doc/runs/swing.txt
 	{ echo "# Written by make review: signoff sim wake_ramp at ss_cold"; \
 	  signoff sim $(CONFIG) wake_ramp --corner ss_cold --out build/sim/wake_ramp 2>&1; } | tee doc/runs/wake_ramp.txt
+
+# CROSSED CORNERS
+# The block benches at the crossings that the sign-off corners leave out, then the same benches at
+# the sign-off corners for comparison, through a scratch configuration that adds the clock bench.
+# Not part of CI. The record is committed, and a failed run is recorded too.
+CROSSED := benches/crossed/crossed.toml
+CROSSED_CORNERS := ss_lowrc,ff_highrc,ff_1v62_hot,ss_1v98_cold,sf_typ,fs_typ,tt_avdd_low,tt_avdd_high
+CROSSED_BENCHES := bias stability ratios clock
+
+crossed:
+	mkdir -p build/crossed doc/runs
+	printf 'include = "%s"\n\n[[bench]]\nname = "clock"\ndeck = "benches/clock.sp"\nminutes = 15\n' $(CONFIG) > build/crossed/signoff_corners.toml
+	{ echo "# Written by make crossed: signoff sim $(CROSSED) $(CROSSED_BENCHES) at $(CROSSED_CORNERS), then at tt, ss_cold, ff_hot"; \
+	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/sim/crossed/crossings 2>&1 \
+	    || echo "make crossed: the run at the crossings failed with exit status $$?"; \
+	  signoff sim build/crossed/signoff_corners.toml $(CROSSED_BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/sim/crossed/signoff_corners 2>&1 \
+	    || echo "make crossed: the run at the sign-off corners failed with exit status $$?"; \
+	} | tee doc/runs/crossed_corners.txt
+	! grep -q '^make crossed: .* failed' doc/runs/crossed_corners.txt
 
 clean:
 	rm -rf build
