@@ -153,9 +153,11 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
      - Each bit is 2^k unit switches with gating cells sized 1, 2, 4 and 8, the straps are per unit,
        and the summing-node side opens on lk1 and p1e, before the output side. The drawn array keeps
        8.4 to 9.1 fF of top-plate wiring per unit at every bit.
-     - Stage bench over 16 seeds at tt, schematic network with the extracted OTA
-       (doc/runs/stage_wake_tt.txt): FAST to RUN gap STAGE_GAP, wake-up 74.7 us in every sample.
-       Row wakeup_mismatch: see the README.
+     - Stage bench at tt, schematic network with the extracted OTA (doc/runs/stage_wake_tt.txt, 12
+       of 16 seeds, the other four ended by a time-out): FAST to RUN gap -1.98 to +0.60 mV (sigma
+       0.65 mV), wake-up 74.7 us, equal to the ready time, in all 12. The gap follows the OTA's
+       offset, because FAST leaves about a fifth of the step from the reset state, Vos, to the
+       leak equilibrium, Vos (1 + Cpt/Cl). Row wakeup_mismatch: see the README.
    * - RV2
      - The leak units floated from en low through RESET, so en falling inside a leak event left up
        to 74 fF x 0.4 V per side to be dumped on Cf at the first FAST connect.
@@ -169,13 +171,14 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
      - Bypass off, abstol = 1e-10, chgtol = 1e-13 in every transient.
      - doc/runs/tolerance.txt: with bypass the RUN equilibrium moved 6 to 10 mV and the wake-up read
        418 us; the chosen settings stay within 0.12 mV and 0 us of bypass off, abstol = 1e-12,
-       chgtol = 1e-15, at 1.45 times the CPU time. RELTOL_LINE
+       chgtol = 1e-15, at 1.45 times the CPU time. The run at reltol = 1e-4 did not finish its record within its 60-minute time-out.
    * - RV4
      - The OTA's fingers passed m without mult, so each took the mismatch of one finger.
      - serious
      - mult = m on every multiplied device, held by tests/test_netlists.py. The drawn OTA has each
        finger as its own device.
-     - Stage bench, 16 seeds: OTA input offset STAGE_OFFSET. The netlist test passes.
+     - Stage bench, 12 seeds: A1's input offset -7.1 to +7.6 mV, sigma 4.1 mV, so about 12 mV at
+       three sigma against the plan's 10 mV. The netlist test passes.
    * - RV5
      - The nominal wake row read the ready time at every corner, since a symmetric circuit carries
        no residue.

@@ -1,0 +1,180 @@
+clutchband clock generator alone: non-overlap, early-phase lead, leak phases, gate supply current
+
+.param period = {1/345.6k}
+* The sequencer's outputs move 10 ns after the falling clock edge, as its flops and buffers do.
+.param skew = 10n
+.csparam period_value = {period}
+.csparam dvdd_value = {dvdd}
+
+* SUPPLIES
+* vdd is avdd. The gating cells and switches that the phases drive have avdd of their own, so
+* that the current drawn where dvdd and avdd differ can be read apart from clock_gen's.
+vdvdd dvdd 0 {dvdd}
+vavdd avdd 0 {vdd}
+vsource source 0 {dvdd}
+vvcm vcm 0 {vdd/2}
+
+* CLOCK AND SEQUENCER OUTPUTS
+* Clock k rises at k periods. rst_lp falls after clock 1 and rst_hp after clock 2, and fast is
+* high from clock 36 to clock 38.
+vclock clock_raw 0 pulse(0 {dvdd} {period} 2n 2n {period/2 - 2n} {period})
+vrst_lp rst_lp_raw 0 pwl(0 {dvdd} {1.5*period + skew} {dvdd} {1.5*period + skew + 2n} 0)
+vrst_hp rst_hp_raw 0 pwl(0 {dvdd} {2.5*period + skew} {dvdd} {2.5*period + skew + 2n} 0)
+vfast fast_raw 0 pwl(0 0 {35.5*period + skew} 0 {35.5*period + skew + 2n} {dvdd}
++ {38.5*period + skew} {dvdd} {38.5*period + skew + 2n} 0)
+xclock_buf clock_raw 0 0 source source clk sky130_fd_sc_hd__buf_2
+xrst_lp_buf rst_lp_raw 0 0 source source rst_lp sky130_fd_sc_hd__buf_2
+xrst_hp_buf rst_hp_raw 0 0 source source rst_hp sky130_fd_sc_hd__buf_2
+xfast_buf fast_raw 0 0 source source fast sky130_fd_sc_hd__buf_2
+
+xdut clk rst_hp rst_lp fast p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb
++ dvdd 0 clock_gen
+
+* SWITCH-GATE LOADS
+* One gating cell of gain_network or biquad_network, its code input high from the sequencer.
+.subckt gating_load in avdd dvdd
+xnand in dvdd 0 0 avdd avdd gated_b sky130_fd_sc_hd__nand2_1
+xinv gated_b 0 0 avdd avdd gated sky130_fd_sc_hd__inv_1
+cw_gated_b gated_b 0 5.5f
+cw_gated gated 0 4f
+.ends gating_load
+
+* p1 and p2 each reach four biquad gating cells and four CMFB switches in each of the three OTAs
+xg_p1_0 p1 avdd dvdd gating_load
+xg_p1_1 p1 avdd dvdd gating_load
+xg_p1_2 p1 avdd dvdd gating_load
+xg_p1_3 p1 avdd dvdd gating_load
+xs_p1 vcm p1 vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 mult=12 m=12
+xs_p1b vcm p1b vcm avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 mult=6 m=6
+cw_p1 p1 0 25f
+cw_p1b p1b 0 25f
+
+xg_p2_0 p2 avdd dvdd gating_load
+xg_p2_1 p2 avdd dvdd gating_load
+xg_p2_2 p2 avdd dvdd gating_load
+xg_p2_3 p2 avdd dvdd gating_load
+xs_p2 vcm p2 vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 mult=12 m=12
+xs_p2b vcm p2b vcm avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 mult=6 m=6
+cw_p2 p2 0 25f
+cw_p2b p2b 0 25f
+
+* Early phases and their complements each reach four biquad gating cells
+xg_p1e_0 p1e avdd dvdd gating_load
+xg_p1e_1 p1e avdd dvdd gating_load
+xg_p1e_2 p1e avdd dvdd gating_load
+xg_p1e_3 p1e avdd dvdd gating_load
+xg_p1eb_0 p1eb avdd dvdd gating_load
+xg_p1eb_1 p1eb avdd dvdd gating_load
+xg_p1eb_2 p1eb avdd dvdd gating_load
+xg_p1eb_3 p1eb avdd dvdd gating_load
+xg_p2e_0 p2e avdd dvdd gating_load
+xg_p2e_1 p2e avdd dvdd gating_load
+xg_p2e_2 p2e avdd dvdd gating_load
+xg_p2e_3 p2e avdd dvdd gating_load
+xg_p2eb_0 p2eb avdd dvdd gating_load
+xg_p2eb_1 p2eb avdd dvdd gating_load
+xg_p2eb_2 p2eb avdd dvdd gating_load
+xg_p2eb_3 p2eb avdd dvdd gating_load
+cw_p1e p1e 0 20f
+cw_p1eb p1eb 0 20f
+cw_p2e p2e 0 20f
+cw_p2eb p2eb 0 20f
+
+* lk1 and lk2b each reach the four leak gating cells of gain_network
+xg_lk1_0 lk1 avdd dvdd gating_load
+xg_lk1_1 lk1 avdd dvdd gating_load
+xg_lk1_2 lk1 avdd dvdd gating_load
+xg_lk1_3 lk1 avdd dvdd gating_load
+xg_lk2b_0 lk2b avdd dvdd gating_load
+xg_lk2b_1 lk2b avdd dvdd gating_load
+xg_lk2b_2 lk2b avdd dvdd gating_load
+xg_lk2b_3 lk2b avdd dvdd gating_load
+cw_lk1 lk1 0 15f
+cw_lk1b lk1b 0 15f
+cw_lk2 lk2 0 15f
+cw_lk2b lk2b 0 15f
+
+* Resets drive the gain-stage reset switches and the four biquad reset gates
+xs_rhp vcm rhp vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 mult=2 m=2
+xs_rhpb vcm rhpb vcm avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 mult=2 m=2
+xs_rlp vcm rlp vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4
+xs_rlpb vcm rlpb vcm avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4
+cw_rhp rhp 0 15f
+cw_rhpb rhpb 0 15f
+cw_rlp rlp 0 15f
+cw_rlpb rlpb 0 15f
+
+* Gear integration with a 3 ns step limit. Long steps let trapezoidal ringing flip the counter's
+* latches, and the guard delays then read about 1 ns short of a 0.4 ns reference run.
+.option method=gear
+.save v(p1) v(p2) v(p1e) v(p2e) v(lk1) v(lk2) i(vavdd) i(vdvdd)
+
+.control
+let stop_time = 40.5 * period_value
+tran 10n $&stop_time 0 3n
+
+* NON-OVERLAP, EARLY-PHASE LEAD AND WINDOW
+* Clock k is judged from its rising edge to the middle of its next p1.
+let threshold = dvdd_value / 2
+let nonoverlap_ns = 1e9
+let lead_p1_ns = 1e9
+let lead_p2_ns = 1e9
+let window_ns = 1e9
+let k = 3
+while k < 39
+  let rising = k * period_value
+  let falling = (k + 0.5) * period_value
+  let high_mid = (k + 0.25) * period_value
+  let low_mid = (k + 0.75) * period_value
+  meas tran gap_p1_p2 trig v(p1) val=$&threshold td=$&high_mid fall=1 targ v(p2) val=$&threshold td=$&high_mid rise=1
+  meas tran gap_p2_p1 trig v(p2) val=$&threshold td=$&low_mid fall=1 targ v(p1) val=$&threshold td=$&low_mid rise=1
+  meas tran lead_p1 trig v(p1e) val=$&threshold td=$&high_mid fall=1 targ v(p1) val=$&threshold td=$&high_mid fall=1
+  meas tran lead_p2 trig v(p2e) val=$&threshold td=$&low_mid fall=1 targ v(p2) val=$&threshold td=$&low_mid fall=1
+  let nonoverlap_ns = min(nonoverlap_ns, 1e9 * min(gap_p1_p2, gap_p2_p1))
+  let lead_p1_ns = min(lead_p1_ns, 1e9 * lead_p1)
+  let lead_p2_ns = min(lead_p2_ns, 1e9 * lead_p2)
+  meas tran width_p1e trig v(p1e) val=$&threshold td=$&rising rise=1 targ v(p1e) val=$&threshold td=$&rising fall=1
+  meas tran width_p2e trig v(p2e) val=$&threshold td=$&falling rise=1 targ v(p2e) val=$&threshold td=$&falling fall=1
+  let window_ns = min(window_ns, 1e9 * min(width_p1e, width_p2e))
+  let k = k + 1
+end
+
+* LEAK PHASES
+* rst_hp releases the counter at the rising edge of clock 3, so the counter reaches 15 in clocks
+* 18 and 34. fast adds clocks 36 to 38. lk2 follows in p2, which ends after the next rising edge.
+let lk1_errors = 0
+let lk2_errors = 0
+let k = 1
+while k < 40
+  let start = k * period_value
+  let stop = (k + 1) * period_value
+  let late_start = (k + 0.25) * period_value
+  let late_stop = (k + 1.25) * period_value
+  let expected = (k eq 18) + (k eq 34) + (k ge 36) * (k le 38)
+  meas tran lk1_peak max v(lk1) from=$&start to=$&stop
+  meas tran lk2_peak max v(lk2) from=$&late_start to=$&late_stop
+  let lk1_errors = lk1_errors + ((lk1_peak gt threshold) ne expected)
+  let lk2_errors = lk2_errors + ((lk2_peak gt threshold) ne expected)
+  let k = k + 1
+end
+
+* SUPPLY CURRENTS
+* The quiet windows sit inside p1 and p2 of clock 20, away from every edge.
+let count_start = 19 * period_value
+let count_stop = 35 * period_value
+meas tran gate_avdd avg i(vavdd) from=$&count_start to=$&count_stop
+meas tran clock_dvdd avg i(vdvdd) from=$&count_start to=$&count_stop
+let quiet_p1_start = 20.2 * period_value
+let quiet_p1_stop = 20.45 * period_value
+let quiet_p2_start = 20.7 * period_value
+let quiet_p2_stop = 20.95 * period_value
+meas tran quiet_p1 avg i(vavdd) from=$&quiet_p1_start to=$&quiet_p1_stop
+meas tran quiet_p2 avg i(vavdd) from=$&quiet_p2_start to=$&quiet_p2_stop
+let gate_avdd_ua = -1e6 * gate_avdd
+let gate_static_na = -1e9 * min(quiet_p1, quiet_p2)
+let clock_dvdd_ua = -1e6 * clock_dvdd
+
+print nonoverlap_ns lead_p1_ns lead_p2_ns window_ns lk1_errors lk2_errors gate_avdd_ua gate_static_na clock_dvdd_ua
+.endc
+
+.end
