@@ -28,7 +28,7 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # WHOLE CIRCUIT
-typ: rtl
+typ: rtl layout
 	signoff sim $(CONFIG) gain wake --corner tt --out $(SIM_OUT) | tee build/typ.log
 	@grep -E '^\s*(gain_1k_db|wakeup_us|active_power_uw)\b' build/typ.log || { echo "typ: no figures"; exit 1; }
 
@@ -93,16 +93,16 @@ CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_lowrc,ff_highrc,ff_1v62_hot,ss_1v98_cold,sf_typ,fs_typ,tt_avdd_low,tt_avdd_high
 CROSSED_BENCHES := bias stability ratios clock
 
-crossed:
+crossed: layout
 	mkdir -p build/crossed doc/runs
 	printf 'include = "%s"\n\n[[bench]]\nname = "clock"\ndeck = "benches/clock.sp"\nminutes = 15\n' $(CONFIG) > build/crossed/signoff_corners.toml
 	{ echo "# Written by make crossed: signoff sim $(CROSSED) $(CROSSED_BENCHES) at $(CROSSED_CORNERS), then at tt, ss_cold, ff_hot"; \
 	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/sim/crossed/crossings 2>&1 \
-	    || echo "make crossed: the run at the crossings failed with exit status $$?"; \
+	    || echo "make crossed: the run at the crossings failed or missed a row (exit status $$?)"; \
 	  signoff sim build/crossed/signoff_corners.toml $(CROSSED_BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/sim/crossed/signoff_corners 2>&1 \
-	    || echo "make crossed: the run at the sign-off corners failed with exit status $$?"; \
+	    || echo "make crossed: the run at the sign-off corners failed or missed a row (exit status $$?)"; \
 	} | tee doc/runs/crossed_corners.txt
-	! grep -q '^make crossed: .* failed' doc/runs/crossed_corners.txt
+	! grep -q '^make crossed: .* failed or missed' doc/runs/crossed_corners.txt
 
 clean:
 	rm -rf build

@@ -9,6 +9,9 @@ clutchband gain at 1 kHz, whole circuit
 .param t_en = 2u
 .param vin_dc = 0
 .param avdd_ramp = 0
+.param duty = 0
+.param t_arm = 1
+.param t_off = 20u
 .param clock_on = 1
 .param tone_amp = 40m
 .param t_tone = {45.5/345.6k + 0.3u}

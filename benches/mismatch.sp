@@ -8,6 +8,9 @@ clutchband wake-up and gain with mismatch, whole circuit
 .param t_en = 2u
 .param vin_dc = 20m
 .param avdd_ramp = 0
+.param duty = 0
+.param t_arm = 1
+.param t_off = 20u
 .param clock_on = 1
 .param tone_amp = 40m
 .param t_tone = {45.5/345.6k + 0.3u}

@@ -7,6 +7,9 @@ clutchband power-down supply current, whole circuit
 .param t_en = 1
 .param vin_dc = 0
 .param avdd_ramp = 0
+.param duty = 0
+.param t_arm = 1
+.param t_off = 20u
 .param clock_on = 0
 
 .include include/harness.spice

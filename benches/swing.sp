@@ -7,6 +7,9 @@ clutchband internal swing at full output, whole circuit
 .param t_en = 2u
 .param vin_dc = 0
 .param avdd_ramp = 0
+.param duty = 0
+.param t_arm = 1
+.param t_off = 20u
 .param clock_on = 1
 .param tone_amp = 82.7m
 .param t_tone = {45.5/345.6k + 0.3u}

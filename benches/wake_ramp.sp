@@ -7,6 +7,9 @@ clutchband wake-up during an avdd ramp, whole circuit
 .param t_en = 10n
 .param vin_dc = 20m
 .param avdd_ramp = 100u
+.param duty = 0
+.param t_arm = 1
+.param t_off = 20u
 .param clock_on = 1
 
 .include include/harness.spice

@@ -131,3 +131,42 @@ Leak array, attempt 2
   equal to the ready time, 74.7 us. The gap is set by the random part of the switch charge, which
   does not scale exactly between codes, so it does not vanish. The 16-seed record is in
   doc/runs/stage_wake_tt.txt.
+- In the whole circuit with the extracted core, a wake-only run of the 8 fixed seeds at tt
+  (the mismatch bench's netlist without its tone, 450 us, final value fitted over the last 300 us)
+  settled at 74.7 us in five samples, at 84.8 and 90.6 us in two, and at 113.7 us in sample 8. In
+  sample 8 the output reaches its final -9 mV from -14.8 mV at 40 us with a time constant near
+  35 us, which is the biquad's and FAST's settling of a large offset rather than the 637 us
+  leak. The gain stage itself wakes at the ready time in every seed of the stage bench, so the
+  next attempt looks at the biquad's release with A1's offset (DR6) and at the 2-clock SETTLE.
+  wakeup_mismatch stays unmet after this second attempt.
+
+Drawn core in the whole circuit
+-------------------------------
+
+- With the OTA and gain_network simulated from their extractions, a 100 us whole-circuit window
+  took 6.9 CPU-minutes at tt against 3.0 for the first cut's netlists, both measured while other
+  runs shared the cores. Magic keeps every finger and MIM unit as its own device (528 MOSFETs and
+  2,708 MIM units in gain_network, 115 MOSFETs in each OTA). layout/merge_extracted.py now folds
+  parallel fingers and units into multiplied instances (150 MOSFETs and 12 MIM groups, 44 MOSFETs)
+  with the same wiring capacitance, and the benches simulate that netlist.
+- The planted cascode fault patched the OTA schematic, which no bench simulates once the OTA is
+  drawn, and its context no longer matched the netlist. It is replaced by a bias start-up enable
+  driven from the wrong polarity, which bias_current catches at every corner.
+
+Duty-cycle bench
+----------------
+
+- The first sign-off run of the duty-cycle wake bench saw en rise once and never fall, so the
+  measurement refused the record. The harness gave duty, t_arm and t_off defaults with .param after
+  the deck had set them, and in ngspice the later definition wins, so every deck ran with duty = 0.
+  The harness now sets none of them, and every deck that includes it sets all three.
+
+Leak counter at ss_cold
+-----------------------
+
+- The duty-cycle wake bench at ss_cold (ss, 1.62 V, 0 C) saw no leak event in RUN: lk1 pulses in
+  every clock of FAST and never again, so en never fell and the record was refused. The leak
+  counter in clock_gen does not reach its full count at that corner. The first cut's wake bench
+  could not see this, and its gain at ss_cold (19.90 dB against 19.61 at tt) is what a stage with
+  no high-pass roll-off gives. Not mended yet: the row wakeup is listed in signoff/pending, and the
+  crossed-corner runs (doc/runs/crossed_corners.txt) show leak-phase errors at further corners.

@@ -164,7 +164,9 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
      - serious
      - clear = lk2 or rhp or not hp_sel, so every unit is held at vcm while rhp is high.
      - The wake bench is now the duty cycle: first wake, RUN under a 1.5 Vpp 1 kHz tone, en falling
-       inside a leak event, the tone removed, second wake. Row wakeup: see the README.
+       inside a leak event, the tone removed, second wake. At tt and ff_hot en fell inside a leak
+       event with 433 and 450 mV at the output, and both wakes settled at 74.7 us (extracted core).
+       At ss_cold no leak event came in RUN (design notes), so the row is open there.
    * - RV3
      - Device bypass, abstol = 1e-10 and chgtol = 1e-13 are at the scale of the effect judged.
      - serious
@@ -184,8 +186,9 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
        no residue.
      - moderate
      - The duty-cycle wake bench at every corner, whose tone leaves a real residue.
-     - Row wakeup at tt, ss_cold and ff_hot: see the README. The worst stage-bench seed at ss_cold
-       and ff_hot was not rerun (signoff/pending).
+     - Row wakeup: 74.7 us at tt and ff_hot with a real residue to remove; not measured at ss_cold,
+       where the leak counter fails (signoff/pending). The worst stage-bench seed at ss_cold and
+       ff_hot was not rerun (signoff/pending).
    * - RV6
      - The noise estimate left out A1's wideband noise that the first integrator samples.
      - moderate

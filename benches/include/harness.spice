@@ -1,12 +1,10 @@
 * Whole-circuit test harness: supplies, source impedances, sequencer, SAR load.
-* Parameters set by the including deck: hp_code lp_code t_en vin_dc clock_on avdd_ramp.
+* Parameters set by the including deck: hp_code lp_code t_en vin_dc clock_on avdd_ramp duty t_arm t_off.
+* A .param here would override the deck's own, because the later definition wins.
 
 .param period = {1/345.6k}
 .param vincm = 0.9
 .param rsource = 10k
-.param duty = 0
-.param t_arm = 1
-.param t_off = 20u
 
 * SUPPLIES
 * avdd_ramp > 0 ramps avdd from 0 V, as at the recorder's power-up.

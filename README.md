@@ -19,43 +19,66 @@ from power-down in under 100 us, so that the channel can be duty-cycled.
 
 ## Results
 
-Every figure below is from the schematic: transistors with estimated wire loads and MIM bottom
-plates. No block is drawn yet, so no figure is from an extracted layout, and the model is not built
-yet. "Sign-off" is the whole `signoff run` of CI on 2026-12-20 (build/signoff/clutchband), and
-"review" is `make review` (its records are in doc/runs/). A range gives the least and greatest
-value over the row's corners or samples.
+The OTA and the gain network are drawn and every whole-circuit figure below simulates their
+extracted layouts (Magic, capacitance only, parallel fingers merged); the biquad network, bias and
+clock_gen are schematics with estimated wire loads and MIM bottom plates. The block benches
+(stability, noise) use the extracted OTA. The model is not built yet. Runs:
+
+- "CI run": the whole `.ci/run` on a clean clone of commit 508b87a, 2026-12-20. Its wake bench
+  refused its records, because a harness default turned the duty cycle off (doc/design_notes.rst),
+  and its gain bench was stopped after 63 minutes to give the cores to the runs below, so neither
+  gives a figure. The decks of the other rows are unchanged since.
+- "wake run": `signoff sim signoff/clutchband.toml wake --corner tt,ss_cold,ff_hot` with the
+  corrected harness, same netlists and settings.
+- "first cut": the sign-off run of the first cut (schematic core, device bypass on), kept where no
+  newer figure exists and marked so.
+
+- "wake-only preview": the mismatch bench's netlist without its tone, 450 us, 8 fixed seeds at tt,
+  extracted core, final value fitted over the last 300 us.
+
+At ss_cold the leak counter in clock_gen gives no leak event in RUN, so the duty cycle's en never
+falls there and the wake row has no figure at that corner (doc/design_notes.rst, signoff/pending).
+A range gives the least and greatest value over the row's corners or samples.
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| gain_typical | >= 19.2 and <= 20.2 dB | 19.61 | tt | met | sign-off, schematic |
-| gain | >= 19.2 and <= 20.2 dB | 19.61 to 19.9 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| wakeup | <= 100 us | 74.68 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| phase_margin_gain_stage | >= 60 deg | 89.9 to 89.95 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| phase_margin_integrator1 | >= 60 deg | 80.94 to 85.95 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| phase_margin_integrator2 | >= 60 deg | 80.55 to 84.97 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| phase_margin_common_mode | >= 60 deg | 71.28 to 73 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| bias_startup | <= 20 us | 1.095 to 1.605 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| bias_current | >= 0.1 uA | 0.3976 to 0.6713 | ff_hot, ss_cold, tt | met | sign-off, schematic |
-| active_power | <= 80 uW | 45.74 | tt | met | sign-off, schematic |
-| powerdown_current | <= 200 nA | 8.851 | ff_hot | met | sign-off, schematic |
-| noise | <= 50 uV | 26.59 | tt | met | sign-off, schematic |
-| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.52 to 19.61 | 8 samples at tt | met | sign-off, schematic |
-| wakeup_mismatch | <= 100 us | 71.79 to 1889 | 8 samples at tt | unmet | sign-off, schematic |
+| gain_typical | >= 19.2 and <= 20.2 dB | not measured on this design (first cut: 19.61) | tt | open | CI run stopped |
+| gain | >= 19.2 and <= 20.2 dB | not measured on this design (first cut: 19.61 to 19.9) | ff_hot, ss_cold, tt | open | CI run stopped |
+| wakeup | <= 100 us | 74.68 (both wakes); no figure at ss_cold | ff_hot, tt; ss_cold open | open | wake run, extracted core |
+| phase_margin_gain_stage | >= 60 deg | 89.53 to 89.65 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_integrator1 | >= 60 deg | 71.61 to 76.36 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_integrator2 | >= 60 deg | 71.45 to 76.03 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_common_mode | >= 60 deg | 71.01 to 72.53 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| bias_startup | <= 20 us | 1.055 to 1.445 | ff_hot, ss_cold, tt | met | CI run, schematic |
+| bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | CI run, schematic |
+| bias_current | >= 0.1 uA | 0.3976 to 0.6714 | ff_hot, ss_cold, tt | met | CI run, schematic |
+| active_power | <= 80 uW | 45.93 | tt | met | wake run, extracted core |
+| powerdown_current | <= 200 nA | 10.75 | ff_hot | met | CI run, extracted core |
+| noise | <= 50 uV | 28.02 (estimate) | tt | met | CI run, extracted OTA |
+| gain_mismatch | >= 19.2 and <= 20.2 dB | not measured on this design (first cut: 19.52 to 19.61) | 8 samples at tt | open | CI run still running at this writing |
+| wakeup_mismatch | <= 100 us | 74.7 to 113.7 (wake-only run of the 8 seeds) | 8 samples at tt | unmet | wake-only preview, extracted core |
 | highpass_corner | >= 237.5 and <= 262.5 Hz | not built | | pending | |
 | lowpass_corner | >= 4750 and <= 5250 Hz | not built | | pending | |
-| thd | <= -55 dB (stretch) | not built | | pending | |
+| thd | <= -55 dB (stretch) | not built (HD3 estimate -74.6 dB at ss_cold, doc/analysis.rst) | | pending | |
 | model_agreement | <= 0.3 dB | not built | | pending | |
 | sequencer_bench | <= 0 | not built | | pending | |
-| sequencer_reset | <= 0 | 0 | RTL, no corner | met | sign-off, Icarus on the RTL |
+| sequencer_reset | <= 0 | 0 | RTL, no corner | met | CI run, Icarus on the RTL |
 | sequencer_route | <= 0 | not built | | pending | |
 | sequencer_setup | >= 0 ns | not built | | pending | |
 | sequencer_hold | >= 0 ns | not built | | pending | |
 
-The wakeup row holds at every corner because, without mismatch, the output carries no residue
-and settles as ready rises. With mismatch, seven of the eight samples miss 100 us: the leak switches'
-charge-injection mismatch sets output offsets of -17 to +64 mV that the stage reaches only with the
-637 us high-pass (doc/design_notes.rst). The row is listed as unmet in signoff/pending.
+The drawn blocks have their own configurations, each with one row on the block alone, zero DRC
+errors in the kit's KLayout deck and Magic's full rules, and an LVS match (doc/layout.rst):
+
+| Configuration | Row | Figure | Corners |
+|---|---|---|---|
+| signoff/ota.toml | ota_dc_gain >= 66 dB | 68.5 to 69.1 dB | ss_cold, tt, ff_hot, extracted |
+| signoff/gain_network.toml | cin_over_cf 9.9 to 10.1 | 9.963 to 9.975 | ff_hot, tt, ss_cold, extracted |
+
+Planted faults, each a patch applied to a copy: tests/faults/startup_enable_inverted.patch (bias
+start-up enable on the wrong polarity, caught by bias_current), tests/faults/ota_layout_missing_unit.patch
+(one CMFB sense unit missing, caught by LVS of ota) and tests/faults/gain_network_layout_floating_top.patch
+(a leak bit's top plate left unconnected, caught by LVS of gain_network).
 
 Design-review runs, also on the schematic:
 
@@ -67,14 +90,18 @@ Design-review runs, also on the schematic:
 | Noise parts (noise bench) | gain stage 23.5 uVrms, biquad referred to input 12.4 uVrms | tt | sign-off |
 
 
-Run times on 8 cores in the same sign-off run: gain 23, 25 and 28 minutes at tt, ss_cold and
-ff_hot (1.45 ms of whole-circuit transient each), each mismatch sample 23 to 25 minutes, wake 8 to 9
-minutes, the block benches seconds. The whole CI run took 48 minutes (about 290 CPU-minutes), over the
-30-minute aim, and this is listed in signoff/pending.
+Run times. The whole-circuit transients now run without device bypass and with the extracted
+core, at about 2.5 CPU-seconds per simulated microsecond against 1 for the first cut. In the CI run
+of commit 508b87a, with fourteen whole-circuit runs and other simulations sharing the 8 cores, the
+mismatch samples (1.45 ms each) had used about 42 CPU-minutes each after 85 minutes of wall time and were still running when this was written.
+A whole CI run is therefore expected near 100 minutes, over both the 30-minute aim and the
+75-minute bound, and under the 120-minute limit of a landing. This is listed in signoff/pending.
+The block benches take seconds, and make layout about 10 seconds.
 
-The noise figure is an estimate from .noise of the gain stage in its hold state plus the kT/C of the
-biquad's input and feedback branches and the sampled noise of A2's summing node. ngspice has no
-periodic noise analysis, so no switched-capacitor noise folding is simulated beyond these terms.
+The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
+no periodic noise analysis: the gain stage in its hold state (23.55 uVrms), the kT/C and summing
+node of the first integrator (12.37 uVrms), and A1's wideband output noise as the first integrator
+samples it (8.80 uVrms), each referred to the input (doc/analysis.rst).
 
 ## Pins
 
@@ -94,22 +121,30 @@ periodic noise analysis, so no switched-capacitor noise folding is simulated bey
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block: ota, gain_network, gain_stage, biquad_network, biquad, bias, clock_gen, and the analog top clutchband |
+| layout/ | klayout.db scripts that draw the core (ota.py, gain_network.py, with drawing.py), and the merge of extracted fingers and units |
 | rtl/ | sequencer.sv |
-| benches/ | ngspice benches, one a row group, the shared harness and the measurement script |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests of the measurement code and netlist rules, the sequencer testbench, planted faults |
-| doc/ | Design review and design notes |
+| benches/ | ngspice benches, one a row group, the shared harness, the measurement script and the crossed-corner configuration |
+| signoff/ | The sign-off configurations (clutchband of kind models, ota and gain_network of kind analog), the locked limits and the pending list |
+| tests/ | Unit tests of the measurement code, the netlist rules and the extraction merge, the sequencer testbench, planted faults |
+| doc/ | Design review, design notes, layout, analysis, crossed corners, and run records in doc/runs/ |
 
 ## Commands
 
 Two commands do all the set-up on a fresh machine:
 
 - `make typ` runs the whole circuit at tt, 1.8 V, 27 C and prints the 1 kHz gain and the wake-up time.
-- `make test` runs the project's own tests, then `signoff run signoff/clutchband.toml` whole, and
-  prints signoff/pending. This is the test command that CI runs (`.ci/run`).
+- `make test` runs the project's own tests, draws and extracts the core, then runs `signoff run`
+  whole on every configuration in signoff/, and prints signoff/pending. This is the test command
+  that CI runs (`.ci/run`).
 
-Longer runs: `make corners CORNER=ss VDD=1.62 T=0` (gain and wake at one corner, plus the
-mismatch bench at tt) and `make review` (the runs of the design review, recorded in doc/runs/).
+Longer runs, each writing its record under doc/runs/:
+
+- `make corners CORNER=ss VDD=1.62 T=0`: gain and wake at one corner, plus the gain stage's
+  mismatch run (benches/stage_wake.sp over 16 fixed seeds at that corner).
+- `make crossed`: the block benches at the crossings of process, supply, temperature and passives.
+- `make review`: the runs of the design review.
+- `make layout`: draws the OTA and the gain network, extracts them (capacitance only) and merges
+  the extractions for the whole-circuit benches.
 
 ## Sign-off
 
@@ -120,4 +155,6 @@ every figure not yet met and every part not yet built is listed in signoff/pendi
 prints.
 
 The tools used are ngspice 45 (with d_cosim on Icarus Verilog 13 for the sequencer), Icarus
-Verilog, Yosys, Python 3 with NumPy and pytest, and the sky130A PDK under `$PDK_ROOT`.
+Verilog, Yosys, KLayout (its Python module draws the layout and runs the kit's DRC deck), Magic
+(extraction and DRC), Netgen (LVS), Python 3 with NumPy and pytest, and the sky130A PDK under
+`$PDK_ROOT`.
