@@ -36,6 +36,13 @@ clock_gen are schematics with estimated wire loads and MIM bottom plates. The bl
 - "wake-only preview": the mismatch bench's netlist without its tone, 450 us, 8 fixed seeds at tt,
   extracted core, final value fitted over the last 300 us.
 
+The two runs of the 8 mismatch seeds disagree. The mismatch bench takes the final value as the
+offset of its tone fit (fit residue 0.6 to 4.5 mV), and reads 74.7 us in two samples and 1117 to
+2283 us in six, all six settled only by the fitted 637 us exponential. The wake-only preview fits
+the final value without a tone and reads 74.7 us in five samples and 84.8 to 113.7 us in three. The
+final values differ by up to 14 mV between the two, so the tone fit's offset term is in question
+as well as the circuit. Both leave the row unmet.
+
 At ss_cold the leak counter in clock_gen gives no leak event in RUN, so the duty cycle's en never
 falls there and the wake row has no figure at that corner (doc/design_notes.rst, signoff/pending).
 A range gives the least and greatest value over the row's corners or samples.
@@ -55,8 +62,8 @@ A range gives the least and greatest value over the row's corners or samples.
 | active_power | <= 80 uW | 45.93 | tt | met | wake run, extracted core |
 | powerdown_current | <= 200 nA | 10.75 | ff_hot | met | CI run, extracted core |
 | noise | <= 50 uV | 28.02 (estimate) | tt | met | CI run, extracted OTA |
-| gain_mismatch | >= 19.2 and <= 20.2 dB | not measured on this design (first cut: 19.52 to 19.61) | 8 samples at tt | open | CI run still running at this writing |
-| wakeup_mismatch | <= 100 us | 74.7 to 113.7 (wake-only run of the 8 seeds) | 8 samples at tt | unmet | wake-only preview, extracted core |
+| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.36 to 19.50 | 8 samples at tt | met | CI run, extracted core |
+| wakeup_mismatch | <= 100 us | 74.7 to 2283 (74.7 to 113.7 in the wake-only preview) | 8 samples at tt | unmet | CI run and wake-only preview, extracted core |
 | highpass_corner | >= 237.5 and <= 262.5 Hz | not built | | pending | |
 | lowpass_corner | >= 4750 and <= 5250 Hz | not built | | pending | |
 | thd | <= -55 dB (stretch) | not built (HD3 estimate -74.6 dB at ss_cold, doc/analysis.rst) | | pending | |
@@ -93,7 +100,7 @@ Design-review runs, also on the schematic:
 Run times. The whole-circuit transients now run without device bypass and with the extracted
 core, at about 2.5 CPU-seconds per simulated microsecond against 1 for the first cut. In the CI run
 of commit 508b87a, with fourteen whole-circuit runs and other simulations sharing the 8 cores, the
-mismatch samples (1.45 ms each) had used about 42 CPU-minutes each after 85 minutes of wall time and were still running when this was written.
+mismatch samples (1.45 ms each) took about 45 CPU-minutes each and 97 minutes of wall time.
 A whole CI run is therefore expected near 100 minutes, over both the 30-minute aim and the
 75-minute bound, and under the 120-minute limit of a landing. This is listed in signoff/pending.
 The block benches take seconds, and make layout about 10 seconds.
