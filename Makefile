@@ -90,12 +90,12 @@ review: rtl
 # the sign-off corners for comparison, through a scratch configuration that adds the clock bench.
 # Not part of CI. The record is committed, and a failed run is recorded too.
 CROSSED := benches/crossed/crossed.toml
-CROSSED_CORNERS := ss_lowrc,ff_highrc,ff_1v62_hot,ss_1v98_cold,sf_typ,fs_typ,tt_avdd_low,tt_avdd_high
+CROSSED_CORNERS := ss_lowrc,ff_highrc,ff_1v62_hot,ss_1v98_cold,sf_typ,fs_typ,tt_avdd_low,tt_avdd_high,ff_avdd_high
 CROSSED_BENCHES := bias stability ratios clock
 
 crossed: layout
 	mkdir -p build/crossed doc/runs
-	printf 'include = "%s"\n\n[[bench]]\nname = "clock"\ndeck = "benches/clock.sp"\nminutes = 15\n' $(CONFIG) > build/crossed/signoff_corners.toml
+	printf 'include = "%s"\n\n[[bench]]\nname = "clock"\ndeck = "benches/clock.sp"\nminutes = 20\n' $(CONFIG) > build/crossed/signoff_corners.toml
 	{ echo "# Written by make crossed: signoff sim $(CROSSED) $(CROSSED_BENCHES) at $(CROSSED_CORNERS), then at tt, ss_cold, ff_hot"; \
 	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) --out build/sim/crossed/crossings 2>&1 \
 	    || echo "make crossed: the run at the crossings failed or missed a row (exit status $$?)"; \

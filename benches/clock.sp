@@ -1,7 +1,6 @@
 clutchband clock generator alone: non-overlap, early-phase lead, leak phases, gate supply current
 
 .param period = {1/345.6k}
-* The sequencer's outputs move 10 ns after the falling clock edge, as its flops and buffers do.
 .param skew = 10n
 .csparam period_value = {period}
 .csparam dvdd_value = {dvdd}
@@ -15,19 +14,32 @@ vsource source 0 {dvdd}
 vvcm vcm 0 {vdd/2}
 
 * CLOCK AND SEQUENCER OUTPUTS
-* Clock k rises at k periods. rst_lp falls after clock 1 and rst_hp after clock 2, and fast is
-* high from clock 36 to clock 38.
+* Clock k rises at k periods. The sequencer moves its outputs 10 ns after a clock edge, as its flops
+* and buffers do: rst_lp falls at the rising edge of clock 2 and rst_hp at that of clock 3. The leak
+* connect request is set for clocks 18 and 34, as once in 16 clocks, and for clocks 36 to 38, as in
+* FAST, and the clear request follows each half a clock later.
 vclock clock_raw 0 pulse(0 {dvdd} {period} 2n 2n {period/2 - 2n} {period})
-vrst_lp rst_lp_raw 0 pwl(0 {dvdd} {1.5*period + skew} {dvdd} {1.5*period + skew + 2n} 0)
-vrst_hp rst_hp_raw 0 pwl(0 {dvdd} {2.5*period + skew} {dvdd} {2.5*period + skew + 2n} 0)
-vfast fast_raw 0 pwl(0 0 {35.5*period + skew} 0 {35.5*period + skew + 2n} {dvdd}
-+ {38.5*period + skew} {dvdd} {38.5*period + skew + 2n} 0)
+vrst_lp rst_lp_raw 0 pwl(0 {dvdd} {2*period + skew} {dvdd} {2*period + skew + 2n} 0)
+vrst_hp rst_hp_raw 0 pwl(0 {dvdd} {3*period + skew} {dvdd} {3*period + skew + 2n} 0)
+vconnect connect_raw 0 pwl(0 0 {18*period + skew} 0 {18*period + skew + 2n} {dvdd}
++ {19*period + skew} {dvdd} {19*period + skew + 2n} 0
++ {34*period + skew} 0 {34*period + skew + 2n} {dvdd}
++ {35*period + skew} {dvdd} {35*period + skew + 2n} 0
++ {36*period + skew} 0 {36*period + skew + 2n} {dvdd}
++ {39*period + skew} {dvdd} {39*period + skew + 2n} 0)
+vclear clear_raw 0 pwl(0 0 {18.5*period + skew} 0 {18.5*period + skew + 2n} {dvdd}
++ {19.5*period + skew} {dvdd} {19.5*period + skew + 2n} 0
++ {34.5*period + skew} 0 {34.5*period + skew + 2n} {dvdd}
++ {35.5*period + skew} {dvdd} {35.5*period + skew + 2n} 0
++ {36.5*period + skew} 0 {36.5*period + skew + 2n} {dvdd}
++ {39.5*period + skew} {dvdd} {39.5*period + skew + 2n} 0)
 xclock_buf clock_raw 0 0 source source clk sky130_fd_sc_hd__buf_2
 xrst_lp_buf rst_lp_raw 0 0 source source rst_lp sky130_fd_sc_hd__buf_2
 xrst_hp_buf rst_hp_raw 0 0 source source rst_hp sky130_fd_sc_hd__buf_2
-xfast_buf fast_raw 0 0 source source fast sky130_fd_sc_hd__buf_2
+xconnect_buf connect_raw 0 0 source source leak_connect sky130_fd_sc_hd__buf_2
+xclear_buf clear_raw 0 0 source source leak_clear sky130_fd_sc_hd__buf_2
 
-xdut clk rst_hp rst_lp fast p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb
+xdut clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb
 + dvdd 0 clock_gen
 
 * SWITCH-GATE LOADS
@@ -104,9 +116,7 @@ cw_rhpb rhpb 0 15f
 cw_rlp rlp 0 15f
 cw_rlpb rlpb 0 15f
 
-* Gear integration with a 3 ns step limit. Long steps let trapezoidal ringing flip the counter's
-* latches, and the guard delays then read about 1 ns short of a 0.4 ns reference run.
-.option method=gear
+* A 3 ns step limit holds the edges to about 1 ns.
 .save v(p1) v(p2) v(p1e) v(p2e) v(lk1) v(lk2) i(vavdd) i(vdvdd)
 
 .control
@@ -140,8 +150,8 @@ while k < 39
 end
 
 * LEAK PHASES
-* rst_hp releases the counter at the rising edge of clock 3, so the counter reaches 15 in clocks
-* 18 and 34. fast adds clocks 36 to 38. lk2 follows in p2, which ends after the next rising edge.
+* lk1 is expected in clocks 18, 34 and 36 to 38. lk2 follows in p2, which ends after the next
+* rising edge.
 let lk1_errors = 0
 let lk2_errors = 0
 let k = 1

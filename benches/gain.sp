@@ -1,8 +1,10 @@
 clutchband gain at 1 kHz, whole circuit
 
 * The tone starts after ready, early in p2, at the phase that leaves the high-pass no transient
-* (tan(phase) = f/f_hp at code 8). The fit spans one whole cycle from 300 us later, once the
-* low-pass has settled from the tone's first step. The input is read at the source, ahead of the
+* (tan(phase) = f/f_hp at code 8). The fit spans half a cycle from 200 us later, once the low-pass
+* has settled from the tone's first step (4.4 of its 45 us time constants): a sine, a cosine and an
+* offset of known frequency are fitted exactly over half a cycle, and the half cycle saves a third of
+* the record (doc/analysis.rst, gain fit window). The input is read at the source, ahead of the
 * 10 kohm, where the switching kicks through Cin do not reach it.
 .param hp_code = 8
 .param lp_code = 8
@@ -28,7 +30,7 @@ btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 1.45m
+tran 200n 840u
 let clk = v(clk)
 let srcp = v(tonep)
 let srcn = v(tonen)

@@ -280,8 +280,10 @@ def stage(path, fit_after_s, decay_s, clock_level):
     The offset is the output in RESET, where the reset switches close the OTA's unity-gain loop. The
     reset figure is the first sample after the reset's release, the fast figure the mean of the last
     two samples of FAST, and the run figure the RUN equilibrium fitted over the end of the record.
+    FAST ends where the sequencer's leak request first falls after the release, because the request
+    is held through FAST and then pulses once in 16 clocks.
     """
-    columns = read_columns(path, ["time", "clk", "en", "rhp", "fast", "ready", "outp", "outn"])
+    columns = read_columns(path, ["time", "clk", "en", "rhp", "leak", "ready", "outp", "outn"])
     time = columns["time"]
     level = clock_level
     instants = sample_instants(time, columns["clk"], level)
@@ -292,7 +294,7 @@ def stage(path, fit_after_s, decay_s, clock_level):
     if not len(releases):
         raise MeasureError("the reset is never released after en")
     t_release = releases[0]
-    fast_ends = falling_edges(time, columns["fast"], level)
+    fast_ends = falling_edges(time, columns["leak"], level)
     fast_ends = fast_ends[fast_ends > t_release]
     if not len(fast_ends):
         raise MeasureError("FAST never ends after the reset's release")
@@ -349,9 +351,9 @@ def main(argv=None):
     parser.add_argument("--dvdd", type=float, help="power: dvdd, V (default: --vdd)")
     parser.add_argument("--start", type=float, help="gain, wake_tone: start of the fit window, s")
     parser.add_argument("--tone", type=float, help="wake_tone: start of the tone, s")
-    parser.add_argument("--cycles", type=float, default=2)
+    parser.add_argument("--cycles", type=float, default=2, help="gain, wake_tone: fit window in cycles of the tone")
     parser.add_argument("--hertz", type=float, default=1e3)
-    parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="high-pass time constant at code 8, s")
+    parser.add_argument("--decay", type=float, default=1 / (2 * math.pi * 250), help="high-pass time constant at code 8, s; in gain, 0 fits no decaying term")
     parser.add_argument("--span", type=float, default=300e-6, help="wake: end of the record over which the final value is fitted, s")
     parser.add_argument("--fit-after", type=float, default=40e-6, help="stage: delay from ready to the start of the equilibrium fit, s")
     parser.add_argument("--stop", type=float, help="wake: end of the settling record, s")

@@ -35,7 +35,7 @@ ven en_raw 0 pwl(0 0 {t_en} 0 {t_en + 2n} {dvdd})
 * DEVICE UNDER TEST
 .include ../spice/gain_stage.spice
 xbias pd ibn1 ibn2 ibn3 bias_ok avdd vss bias
-xclock clk rst_hp rst_lp fast p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb dvdd vss
+xclock clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb dvdd vss
 + clock_gen
 xgain inp inn midp midn vcm ibn1 rhp rhpb lk1 lk1b lk2 lk2b hp_sel0 hp_sel1 hp_sel2 hp_sel3
 + p1 p1b p2 p2b p1e pd avdd vss gain_stage
@@ -89,7 +89,7 @@ cb7 left7 vss 2.6f
 xloadp midp vcm p1 lp_sel3 lp_sel0 avdd vss stage_load
 xloadn midn vcm p1 lp_sel3 lp_sel0 avdd vss stage_load
 
-.save v(clk) v(en_raw) v(rhp) v(fast) v(ready) v(midp) v(midn)
+.save v(clk) v(en_raw) v(rhp) v(leak_connect) v(ready) v(midp) v(midn)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,10 +98,10 @@ tran 200n 420u
 let clk = v(clk)
 let en = v(en_raw)
 let rhp = v(rhp)
-let fast = v(fast)
+let leak = v(leak_connect)
 let ready = v(ready)
 let outp = v(midp)
 let outn = v(midn)
-wrdata stage_wake.txt clk en rhp fast ready outp outn
+wrdata stage_wake.txt clk en rhp leak ready outp outn
 .endc
 .end

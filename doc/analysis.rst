@@ -271,3 +271,32 @@ Benches
 
 None of these benches has a row in the sign-off configuration. ff_hot was not run for settling or
 for the transfer, and the settling bench was not run at ss_cold with the extracted OTA.
+
+Gain fit window
+---------------
+
+The gain and mismatch benches fit a sine, a cosine and an offset of the known 1 kHz frequency to
+the SAR-sampled input and output over half a cycle. Over any window the three terms are
+independent, so a clean tone is fitted exactly, and the half cycle saves about a third of each
+record. The errors come from what the three terms do not describe. We fitted synthetic records
+sampled at the clock rate, with a tone of 0.4 V, by the same least squares as benches/measure.py:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to the tone
+     - Full cycle
+     - Half cycle
+   * - 3 mV decaying with 637 us, third harmonic at -60 dBc, 0.3 mV at 21.6 kHz
+     - 0.015 dB
+     - 0.021 dB
+   * - The same, with the decaying term fitted as a fourth term
+     - 0.004 dB
+     - 0.065 dB
+
+The fourth term makes the half-cycle fit worse, because over half a cycle a 637 us exponential
+looks much like the offset and the sine together, so both benches fit three terms. The fit window
+starts 200 us after the tone, when the biquad's ringing from the tone's first step (45 us time
+constant) has fallen by e^-4.4. Started 150 us after the tone, the ringing biases the figure by
+0.08 to 0.18 dB (design review, RV14). The tone starts at sin(wt + atan 4), the phase at which the
+high-pass at code 8 has no transient.

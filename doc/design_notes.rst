@@ -168,5 +168,28 @@ Leak counter at ss_cold
   every clock of FAST and never again, so en never fell and the record was refused. The leak
   counter in clock_gen does not reach its full count at that corner. The first cut's wake bench
   could not see this, and its gain at ss_cold (19.90 dB against 19.61 at tt) is what a stage with
-  no high-pass roll-off gives. Not mended yet: the row wakeup is listed in signoff/pending, and the
-  crossed-corner runs (doc/runs/crossed_corners.txt) show leak-phase errors at further corners.
+  no high-pass roll-off gives.
+- Cause. The counter's standard-cell latches lost and gained counts in the simulator, not in the
+  circuit. With the node voltages of the counter saved, a 130 us run of the same deck read counts
+  such as 3, 1, 1, 2 and 13, 0, and a bit flipped in a single timestep while its latch was closed,
+  at the edge of the other early phase. The latches' internal nodes carry well under 1 fF (the
+  kit's cell netlists have no junction areas), and at a timestep of 5 to 15 ns the trapezoidal
+  rule rings on them by a tenth of a volt or more. The pattern changed with every setting tried:
+  chgtol = 1e-15, Gear integration and a 10 ns step limit each still miscounted, a 5 ns limit
+  counted correctly over 50 us at three times the CPU time, and the damped trapezoidal rule
+  (xmu = 0.4) counted correctly over 130 us. The clock bench alone at sf with a 3 ns limit and
+  xmu = 0.4 still miscounted. A real race showed up on the way: the counter's clear was released
+  at the same rising clk edge at which its slave latches closed, so the first count after reset
+  could be 0 or 1 depending on the corner.
+- Fix. The leak counter moved into the sequencer, where it is digital logic: cleared while rst_hp
+  is asserted, with the leak request (the former fast output) set on every clock of FAST and then on
+  one clock in 16, the first at the 16th clock after the gain stage's release, as before. A first
+  version kept two latches in clock_gen to re-time the request, and at ff with high resistance and
+  capacitance the clock bench saw the lk2 latch flip from 0 to 1 in one 2 ns step at a p2e edge,
+  with its input at 0 and its gate closed, which no circuit can do. clock_gen is now combinational.
+  The sequencer delivers leak_connect from a rising-edge flop and leak_clear half a clock later from
+  a falling-edge flop, and releases rst_hp and rst_lp at the rising edge through a rising-edge copy
+  of each, so lk1 = p1 and leak_connect and lk2 = p2 and leak_clear need no latch. This takes 292
+  transistors out of every whole-circuit run. The transients also run with xmu = 0.4 now, which
+  moved the RUN equilibrium by 0.07 mV and the wake-up by nothing in the tolerance comparison
+  (doc/runs/tolerance.txt).

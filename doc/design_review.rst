@@ -45,7 +45,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - pd alone followed en, so a clock stopped just after en fell, or a short en-low pulse, left the
        sequencer in RUN with the bias off.
      - serious
-     - en low clears the synchronisers and the state register at once; pd, the resets, fast, the
+     - en low clears the synchronisers and the state register at once; pd, the resets, leak, the
        selects and ready follow en low directly.
      - tests/sequencer_tb.sv (twelve en-low pulses, clock stopped 0.2 clk after en falls, no unknown
        output with no clock edge): 55 passed, 0 failed. Row sequencer_reset: 0 unknown outputs. The
@@ -204,12 +204,182 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
      - One bridge threshold at half of dvdd.
      - Stage bench: RESET 6 clocks, FAST 12 and ready 74.68 us after en in every run since.
 
+Review of the moved leak counter
+--------------------------------
+
+The leak counter moved from clock_gen into the sequencer (design notes, leak counter at ss_cold),
+and the gain and mismatch benches were shortened. A reviewer who saw only the specification and the
+changed plan worked these cases through by hand. Where a finding asked for something that was
+already built, the status says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - RV8
+     - The sequencer changes leak about 1 ns after a falling clk edge, and a latch transparent while
+       clk is high closes on that same edge. If the new value slips through, lk1 gets a runt in the
+       wrong clock or lk2 never fires, and no gain or wake figure need show it.
+     - serious
+     - clock_gen holds no latch now. The sequencer moves leak_connect at the rising edge, about
+       50 ns before p1 rises and long after the previous p1 ended, and leak_clear half a clock later
+       at the falling edge, ahead of p2, and releases the resets at the rising edge (RV17 onwards).
+       A first fix that took the request in a p2e latch in clock_gen met a numerical latch flip at
+       ff with high resistance and capacitance (design notes).
+     - Clock bench: lk1 and lk2 against the requests in clocks 18, 34 and 36 to 38 (rows
+       clock_leak_connect and clock_leak_clear at the crossings of make crossed and at the sign-off
+       corners). STATUS_RV8
+   * - RV9
+     - Leak sequence from the gain stage's release: FAST events in clocks 1 to 12, none in SETTLE,
+       the first RUN event in clock 16, then every 16.
+     - none
+     - None. The grid follows the release, not en.
+     - tests/sequencer_tb.sv checks leak in every clock of the wake-up and its 16-clock period in
+       RUN: 56 passed, 0 failed.
+   * - RV10
+     - hp_sel leaves 15 at the falling edge that ends the last FAST event, while late p1 is still
+       high for about 10 ns, so the switched-out units lose their bottom-plate order once per wake
+       (estimate 0.1 to 0.3 mV, decaying with 637 us).
+     - minor
+     - None. The summing-node side of every unit has already opened on p1e, so the stage's charge
+       is not disturbed, and only A1's output sees the step.
+     - The FAST to RUN gap of the stage bench and the mismatch wake-up include it. STATUS_RV10
+   * - RV11
+     - leak and its counter must follow en low directly, or a clock stopped high after en falls
+       leaves lk1 on.
+     - minor
+     - Already so: both leak requests are gated by en, and en low clears the counter and the
+       re-timing flops with the state register.
+     - Reset test: 0 unknown outputs. tests/sequencer_tb.sv, clock stopped after en falls: pass.
+   * - RV12
+     - A 1 us en-low pulse could leave a stale bias_ok.
+     - moderate
+     - Already so: pd clamps the bias block's sense node, so bias_ok falls with pd, and the
+       sequencer takes bias_ok through a two-flop synchroniser cleared by en low.
+     - tests/sequencer_tb.sv, twelve en-low pulses and bias_ok late and on an edge: pass. The wake
+       bench's second wake follows a 20 us en-low time, not 1 us (not run).
+   * - RV13
+     - Headroom, phase margin, bias start-up and power-down.
+     - none
+     - None. Only digital timing moved.
+     - Rows of the sign-off run.
+   * - RV14
+     - Half-cycle gain fit: from 200 us after the tone it errs by -0.015 to +0.057 dB, but from
+       150 us the biquad's ringing after the tone's first step (45 us) biases it by +0.08 to
+       +0.18 dB. The tone must start at input sine phase +76 degrees.
+     - moderate
+     - Both benches fit from 200 us after the tone (mismatch from 500 us, 1.01 ms record). The
+       decks start the tone at sin(wt + atan 4), that is +76 degrees.
+     - tests/test_measure.py, half-cycle fits with offset and a decaying residue. STATUS_RV14
+   * - RV15
+     - A constant final value fitted over 100 to 300 us absorbs most of a residue decaying with
+       637 us, so a slow tail passes unseen.
+     - serious
+     - Already so: measure.py wake fits an offset and the known 637 us exponential to whole
+       leak-period averages (C2); the mismatch bench uses it over the 200 us before its tone.
+     - tests/test_measure.py, the C2 cases. STATUS_RV15
+   * - RV16
+     - The plan's estimate of 10 ms of CPU per clock is several hundred times too low; at 1.3 to
+       2.5 CPU-s per simulated us the long runs need 265 to 510 CPU-minutes.
+     - serious
+     - The records were shortened (gain 0.84 ms, mismatch 1.01 ms), and clock_gen lost 292 of its
+       430 transistors with the counter and its latches.
+     - The CI run's time. STATUS_RV16
+
+Review of the latch-free clock generator
+----------------------------------------
+
+The first fix of RV8 still kept latches in clock_gen, and one of them flipped in the simulator at a
+crossed corner (design notes). clock_gen was then made combinational, with the sequencer re-timing
+its own outputs, and a second reviewer, who again saw only the specification and the changed plan,
+worked these cases through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - RV17
+     - leak_connect against p1 and leak_clear against p2: setup at least 38 ns at ff_hot and 73 ns
+       at ss_cold, hold about 1.43 us; lk1 and lk2 never overlap, no runt.
+     - none
+     - None.
+     - Clock bench, rows clock_leak_connect and clock_leak_clear. STATUS_RV17
+   * - RV18
+     - hp_sel left 15 at the falling edge that ends the last FAST event, while the late p1 was still
+       on, with no set order against the early phase: about 0.36 mV of charge on the summing node,
+       decaying with 637 us, against the 0.5 mV FAST to RUN budget.
+     - moderate
+     - hp_sel now moves at the rising edge, where a leak event can only be in its clear, which acts
+       on every unit whatever the code. lp_sel stays on the falling edge: the biquad uses both
+       phases, and its own 45 us settling removes a step there.
+     - tests/sequencer_tb.sv checks that hp_sel moves only at rising edges and lp_sel only at
+       falling ones: pass. Mismatch wake-up: STATUS_RV18
+   * - RV19
+     - rst_hp is the OR of a falling-edge flop and its rising-edge copy; a decode in place of a flop
+       would let a static hazard pulse the reset in RUN.
+     - minor
+     - Both inputs of each OR are flops in rtl/sequencer.sv.
+     - Read in the RTL. The synthesised netlist comes with the OpenROAD flow (not built yet).
+   * - RV20
+     - The gain stage's reset is released at the rising edge, ahead of p1, as before.
+     - none
+     - None.
+     - Wake bench at every corner. STATUS_RV20
+   * - RV21
+     - en low must clear the leak requests, the counter and the code outputs, or a clock stopped
+       after en falls leaves lk1 or lk2 on in power-down, and the reset test sees unknown outputs.
+     - serious
+     - Already so: every register has en low as its asynchronous clear, and every output is also
+       forced by en low directly.
+     - Reset test: 0 unknown outputs. tests/sequencer_tb.sv, clock stopped after en falls: pass.
+   * - RV22
+     - With en already high while dvdd ramps, the registers start at random.
+     - minor
+     - None in the circuit. The pin table requires en low while dvdd ramps.
+     - README, pins. The datasheet is not built yet (signoff/pending).
+   * - RV23
+     - Every register path is half a clock or more, so the flow's slack check says nothing; what
+       matters is clock to output at clock_gen against the 40 ns before p1e and p2e rise.
+     - minor
+     - The flow's constraints must put an output budget of 20 ns on each output, referred to its
+       launching edge.
+     - The OpenROAD flow (not built yet, signoff/pending).
+   * - RV24
+     - bias_ok without a synchroniser could leave an illegal state.
+     - moderate
+     - Already so: bias_ok passes a two-flop synchroniser cleared by en low, and unused states go to
+       OFF.
+     - tests/sequencer_tb.sv, bias_ok at and after an edge: pass.
+   * - RV25
+     - Wake-up timeline: 12 FAST events, ready 13.5 clocks after the release, the first RUN event
+       in the 16th clock.
+     - none
+     - None.
+     - tests/sequencer_tb.sv checks each output at every edge of the wake-up and the 16-clock
+       period in RUN: pass.
+   * - RV26
+     - No bench measures clock_gen's own non-overlap, early-to-late spacing and leak gating.
+     - minor
+     - Already so: benches/clock.sp measures all three.
+     - Clock bench at the sign-off corners and the crossings (make crossed). STATUS_RV26
+
 Changes reviewed
 ----------------
 
 - bias_ok passes a two-flop synchroniser cleared by en low.
-- clock_gen counts in master and slave latches opened by p1e and p2e, and re-times the resets and
-  fast with latches transparent while clk is high.
+- clock_gen counted in master and slave latches opened by p1e and p2e, and re-timed the resets and
+  fast with latches transparent while clk is high. The counter has since moved into the sequencer
+  (RV8 to RV16).
 - Each biquad branch returns its left plate to vcm on the complement of its sample gate.
 - The OTA pulls its outputs and CMFB node to vss in power-down.
 - The gain bench reads the input at the source, starts its tone at 131.96 us and fits one cycle
@@ -224,3 +394,9 @@ Changes reviewed
   (RV7).
 - The OTA and gain_network are drawn and simulated from their extracted layouts in every bench.
 - The wake bench runs a duty cycle (RV2, RV5). The gain stage has a short bench of its own.
+- The leak counter is in the sequencer, whose fast output became the leak_connect and leak_clear
+  requests, re-timed there with the resets, and clock_gen is combinational (RV8, RV17 onwards).
+  Transients use the damped trapezoidal rule, xmu = 0.4.
+- The gain bench fits half a cycle from 200 us after its tone (0.84 ms record), and the mismatch
+  bench reads the wake-up before its tone and the gain by a half-cycle fit (1.01 ms record, RV14,
+  RV16).

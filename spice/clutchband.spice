@@ -1,9 +1,9 @@
-.subckt clutchband inp inn outp outn vcm clk pd rst_hp rst_lp fast hp_sel0 hp_sel1 hp_sel2 hp_sel3
+.subckt clutchband inp inn outp outn vcm clk pd rst_hp rst_lp leak_connect leak_clear hp_sel0 hp_sel1 hp_sel2 hp_sel3
 + lp_sel0 lp_sel1 lp_sel2 lp_sel3 bias_ok avdd dvdd vss
 
 * REFERENCE AND CLOCKS
 xbias pd ibn1 ibn2 ibn3 bias_ok avdd vss bias
-xclock clk rst_hp rst_lp fast p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb dvdd vss
+xclock clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb dvdd vss
 + clock_gen
 
 * SIGNAL PATH

@@ -57,6 +57,19 @@ def test_gain_with_offset_and_decaying_residue(tmp_path):
     assert figures["gain_1k_db"] == pytest.approx(20.0, abs=0.02)
 
 
+def test_half_cycle_gain_without_decay_term(tmp_path):
+    # The benches fit half a cycle with offset but no decaying term; a 3 mV residue decaying with the
+    # high-pass costs a few hundredths of a dB there.
+    record = tone_record(tmp_path, 10, offset=0.003, decay=0.003)
+    figures = measure.gain(record, 300e-6, 0.5, 1e3, 0, VDD / 2)
+    assert figures["gain_1k_db"] == pytest.approx(20.0, abs=0.03)
+
+
+def test_half_cycle_gain_is_exact_on_a_clean_tone(tmp_path):
+    figures = measure.gain(tone_record(tmp_path, 10, offset=0.01), 300e-6, 0.5, 1e3, 0, VDD / 2)
+    assert figures["gain_1k_db"] == pytest.approx(20.0, abs=0.005)
+
+
 def test_gain_with_input_and_output_swapped_is_negative(tmp_path):
     figures = measure.gain(tone_record(tmp_path, 10, swap=True), 100e-6, 2, 1e3, 637e-6, VDD / 2)
     assert figures["gain_1k_db"] == pytest.approx(-20.0, abs=0.01)
@@ -290,8 +303,12 @@ def stage_record(tmp_path, offset=0.002, reset_step=0.004, fast_gap=0.0, run=0.0
     out = np.where(time < release, offset, run + fast_gap)
     out = out + reset_step * np.exp(-(time - release) / 22e-6) * (time >= release)
     out = out - fast_gap * (1 - np.exp(-(time - fast_end) / 637e-6)) * (time >= fast_end)
+    # The leak request is held through FAST and then pulses for one clock in 16.
+    leak = step(time, release) - step(time, fast_end)
+    for pulse in np.arange(fast_end + 4 / 345.6e3, stop, 16 / 345.6e3):
+        leak = leak + step(time, pulse) - step(time, pulse + 1 / 345.6e3)
     columns = {"time": time, "clk": clock(time), "en": step(time, t_en), "rhp": VDD - step(time, release),
-               "fast": step(time, release) - step(time, fast_end), "ready": step(time, ready_at),
+               "leak": leak, "ready": step(time, ready_at),
                "outp": 0.9 + out / 2, "outn": 0.9 - out / 2}
     return write(tmp_path / "stage.txt", columns)
 

@@ -49,7 +49,7 @@ ben en_raw 0 v = v(en_first) * (v(trip) < 0.5 || v(timer) > {t_off * 0.05meg})
 .include ../../spice/clutchband.spice
 .include ../../spice/gain_stage.spice
 .include ../../spice/biquad.spice
-xdut inp inn outp outn vcm clk pd rst_hp rst_lp fast hp_sel0 hp_sel1 hp_sel2 hp_sel3
+xdut inp inn outp outn vcm clk pd rst_hp rst_lp leak_connect leak_clear hp_sel0 hp_sel1 hp_sel2 hp_sel3
 + lp_sel0 lp_sel1 lp_sel2 lp_sel3 bias_ok avdd dvdd vss clutchband
 
 * SAR LOAD

@@ -10,11 +10,11 @@ from power-down in under 100 us, so that the channel can be duty-cycled.
 ```
  inp/inn --Cin--+--[ OTA A1 ]--+-- mid --[ biquad: A2, A3, G A C F arrays ]-- outp/outn -- SAR 2 pF/side
                 +-- Cf --------+                    ^ lp_sel[3:0], rlp
-                +-- leak array + <- hp_sel[3:0], leak phase (clk/16, every clk when fast)
+                +-- leak array + <- hp_sel[3:0], leak phases lk1, lk2
                 +-- reset -----+ <- rhp
  bias (beta multiplier, pd -> bias_ok) --> A1, A2, A3 reference currents
- clock_gen (clk -> p1, p2, early/late, leak phases, retimed resets) --> every switch
- sequencer (rtl/sequencer.sv: en, clk, bias_ok, hp_code, lp_code -> pd, rst_hp, rst_lp, fast, hp_sel, lp_sel, ready)
+ clock_gen (clk, rst_hp, rst_lp, leak_connect, leak_clear -> p1, p2, early/late, lk1, lk2, rhp, rlp) --> every switch
+ sequencer (rtl/sequencer.sv: en, clk, bias_ok, hp_code, lp_code -> pd, rst_hp, rst_lp, leak_connect, leak_clear, hp_sel, lp_sel, ready)
 ```
 
 ## Results
@@ -119,7 +119,7 @@ samples it (8.80 uVrms), each referred to the input (doc/analysis.rst).
 | outp, outn | out | To the SAR, common mode vcm, 1.6 Vpp differential at 1.62 V |
 | vcm | in | Common-mode reference, avdd/2, switched-capacitor load only |
 | clk | in | 345.6 kHz, 50% duty |
-| en | in | Asynchronous enable, low is power-down |
+| en | in | Asynchronous enable, low is power-down. Hold it low while dvdd ramps up, because the sequencer has no power-on reset of its own. |
 | hp_code[3:0], lp_code[3:0] | in | Corner codes, 8 is nominal, each corner in proportion to its code; 0 is taken as 1 |
 | ready | out | High once the output has settled after en rises |
 
