@@ -12,7 +12,7 @@ SIM_OUT = build/sim/$@
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all rtl typ corners test unit sequencer signoff pending review layout crossed clean
+.PHONY: all rtl typ corners stage-worst test unit sequencer signoff pending review layout crossed clean
 
 all: rtl
 
@@ -39,6 +39,20 @@ corners: rtl layout
 	{ echo "# Written by make corners: signoff sim stage_wake --samples 16 at $(corner_name) $(corner_at)"; \
 	  signoff sim $(CONFIG) stage_wake --corner $(corner_name) $(corner_at) --samples 16 -j $(JOBS) --out $(SIM_OUT)-stage 2>&1; \
 	  $(PYTHON) benches/spread.py $(SIM_OUT)-stage/spec/stage_wake; } | tee doc/runs/stage_wake_$(corner_name).txt
+
+# The worst seed of the record at tt, rerun at ss_cold and ff_hot. Seeds run in order, so the first
+# SAMPLES seeds are run and the worst is the last of them.
+stage-worst: rtl layout
+	mkdir -p doc/runs build/sim
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) stage_wake --corner $$corner --samples $(SAMPLES) -j $$(( ($(JOBS) + 1) / 2 )) \
+	    --out build/sim/stage-worst-$$corner > build/sim/stage-worst-$$corner.log 2>&1 & \
+	done; wait
+	{ echo "# Written by make stage-worst SAMPLES=$(SAMPLES): signoff sim stage_wake --samples $(SAMPLES) at ss_cold and at ff_hot"; \
+	  for corner in ss_cold ff_hot; do \
+	    cat build/sim/stage-worst-$$corner.log; \
+	    echo "## $$corner"; $(PYTHON) benches/spread.py build/sim/stage-worst-$$corner/spec/stage_wake; \
+	  done; } | tee doc/runs/stage_wake_worst.txt
 
 # LAYOUT
 PYTHON_EXE ?= python3

@@ -193,3 +193,45 @@ Leak counter at ss_cold
   transistors out of every whole-circuit run. The transients also run with xmu = 0.4 now, which
   moved the RUN equilibrium by 0.07 mV and the wake-up by nothing in the tolerance comparison
   (doc/runs/tolerance.txt).
+
+Wake-up with mismatch, attempt 3
+--------------------------------
+
+- What changed: the leak counter and the re-timing moved into the sequencer (above), the
+  transients run with xmu = 0.4, and the mismatch bench reads the wake-up from the 300 us before
+  its tone, against a final value fitted over the last 200 us of it as an offset and the 637 us
+  leak exponential.
+- Result, CI run of commit 1e6d9b4 (8 fixed seeds at tt, extracted core): 74.7, 76.1 and 84.8 us
+  in three samples, 134.0 and 157.1 us in two, and 296 us, the end of the pre-tone record, in
+  three. The gain over the same samples is 19.50 to 19.53 dB. The row stays
+  unmet after three recorded attempts.
+- Reading the records. Whole-leak-period averages of the output show two parts. In six samples
+  the output still moves by 1.2 to 4.1 mV after ready with a time constant near 40 us, close to the
+  biquad's 45 us (sample 6: -11.3 mV at 77 us, -8.5 at 125, -7.8 at 150, -7.3 at 200), and is
+  within a few tenths of a millivolt of its last value by 200 us. In two a slow drift of about
+  0.4 mV remains, which is the gain stage's 637 us part.
+- The gain stage alone, 16 seeds at tt on this design (doc/runs/stage_wake_tt.txt): wake-up at the
+  ready time in 14 seeds, 171.6 and 217.9 us in seeds 6 and 11; FAST to RUN gap -2.60 to +1.79 mV
+  (sigma 1.33 mV), A1's offset sigma 2.85 mV. The gap follows A1's offset at about -0.5 times it.
+  The RUN equilibrium sits at 1.8 to 2.5 times the offset, which puts the top-plate parasitic of
+  the drawn leak units (8.4 to 9.1 fF of wiring on each 9.2 fF unit, with the switch junctions) at
+  about 1.2 times the leak capacitance, against the 0.1 to 0.3 that the plan's budget assumed. FAST
+  starts from the reset state, the offset itself, and covers only about half of the step to that
+  equilibrium in its 12 clocks (seed 6: 3.95 mV at release, 6.12 at the end of FAST, 8.51 in RUN),
+  either because its own equilibrium at code 15 differs from RUN's at code 8 or because 12 clocks
+  are too few. The rest is left to the 637 us pole, so the plan's budget (a residue below about
+  5 mV at release, 80% of it removed in FAST) does not hold.
+- The measurement is part of the problem, as the review of the change said (RV15). A fit of an
+  offset and the 637 us exponential over 100 to 300 us takes the fast tail for a slow residue and
+  moves the final value by up to 2 mV, so three samples read the record's end. Fitted over 150 to
+  300 us the same records read 74.7 us in five samples and 96.4, 102.1 and 119.5 us in three
+  (post-processed by hand, not a sign-off figure).
+- Next attempt. First make the reading sound: a longer pre-tone record (tone at 500 us, final
+  value from 250 us on) costs 0.2 ms a sample. Then the gain stage: less top-plate wiring on the
+  leak units brings the equilibrium nearer the reset state, and a leak event in both phases of
+  each FAST clock would halve FAST's time constant. Then the biquad: the working explanation of the
+  fast part is the biquad's code-dependent offset. lp_sel returns from 15 to the pin code at SETTLE, and with
+  mismatch the biquad's output offset (A2's and A3's offsets and switch charge, scaled by the
+  arrays in use) differs between the two codes, so the return is a step of a few millivolts that
+  settles with the biquad at 5 kHz. Returning lp_sel at the start of FAST, or not using code 15 at
+  all, would move that step 35 us earlier. Neither was run.

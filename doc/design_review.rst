@@ -153,42 +153,44 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
      - Each bit is 2^k unit switches with gating cells sized 1, 2, 4 and 8, the straps are per unit,
        and the summing-node side opens on lk1 and p1e, before the output side. The drawn array keeps
        8.4 to 9.1 fF of top-plate wiring per unit at every bit.
-     - Stage bench at tt, schematic network with the extracted OTA (doc/runs/stage_wake_tt.txt, 12
-       of 16 seeds, the other four ended by a time-out): FAST to RUN gap -1.98 to +0.60 mV (sigma
-       0.65 mV), wake-up 74.7 us, equal to the ready time, in all 12. The gap follows the OTA's
-       offset, because FAST leaves about a fifth of the step from the reset state, Vos, to the
-       leak equilibrium, Vos (1 + Cpt/Cl). Row wakeup_mismatch: see the README.
+     - Stage bench at tt, 16 seeds, extracted core, commit 1e6d9b4 (doc/runs/stage_wake_tt.txt):
+       FAST to RUN gap -2.60 to +1.79 mV (sigma 1.33 mV), wake-up at the ready time in 14 seeds and
+       171.6 and 217.9 us in two. The gap follows the OTA's offset: the RUN equilibrium sits at 1.8
+       to 2.5 times it, so the drawn units' Cpt/Cl is near 1.2, and FAST covers about half of the
+       step from the reset state to it (design notes, attempt 3). Open: row wakeup_mismatch is
+       unmet (README).
    * - RV2
      - The leak units floated from en low through RESET, so en falling inside a leak event left up
        to 74 fF x 0.4 V per side to be dumped on Cf at the first FAST connect.
      - serious
      - clear = lk2 or rhp or not hp_sel, so every unit is held at vcm while rhp is high.
      - The wake bench is now the duty cycle: first wake, RUN under a 1.5 Vpp 1 kHz tone, en falling
-       inside a leak event, the tone removed, second wake. At tt and ff_hot en fell inside a leak
-       event with 433 and 450 mV at the output, and both wakes settled at 74.7 us (extracted core).
-       At ss_cold no leak event came in RUN (design notes), so the row is open there.
+       inside a leak event, the tone removed, second wake. CI run of commit 1e6d9b4: at tt,
+       ss_cold and ff_hot en fell inside a leak event with 425 to 433 mV at the output, and both
+       wakes settled at the ready time, 74.7 us (extracted core). Met.
    * - RV3
      - Device bypass, abstol = 1e-10 and chgtol = 1e-13 are at the scale of the effect judged.
      - serious
      - Bypass off, abstol = 1e-10, chgtol = 1e-13 in every transient.
      - doc/runs/tolerance.txt: with bypass the RUN equilibrium moved 6 to 10 mV and the wake-up read
        418 us; the chosen settings stay within 0.12 mV and 0 us of bypass off, abstol = 1e-12,
-       chgtol = 1e-15, at 1.45 times the CPU time. The run at reltol = 1e-4 did not finish its record within its 60-minute time-out.
+       chgtol = 1e-15, at 1.45 times the CPU time. The damped trapezoidal rule (xmu = 0.4), added
+       for the latches, moves the RUN equilibrium by 0.07 mV. The run at reltol = 1e-4 did not
+       finish its record within its 60-minute time-out (signoff/pending).
    * - RV4
      - The OTA's fingers passed m without mult, so each took the mismatch of one finger.
      - serious
      - mult = m on every multiplied device, held by tests/test_netlists.py. The drawn OTA has each
        finger as its own device.
-     - Stage bench, 12 seeds: A1's input offset -7.1 to +7.6 mV, sigma 4.1 mV, so about 12 mV at
-       three sigma against the plan's 10 mV. The netlist test passes.
+     - Stage bench, 16 seeds on the extracted core: A1's input offset -4.6 to +5.0 mV, sigma
+       2.85 mV, so about 8.6 mV at three sigma against the plan's 10 mV. The netlist test passes.
    * - RV5
      - The nominal wake row read the ready time at every corner, since a symmetric circuit carries
        no residue.
      - moderate
      - The duty-cycle wake bench at every corner, whose tone leaves a real residue.
-     - Row wakeup: 74.7 us at tt and ff_hot with a real residue to remove; not measured at ss_cold,
-       where the leak counter fails (signoff/pending). The worst stage-bench seed at ss_cold and
-       ff_hot was not rerun (signoff/pending).
+     - Row wakeup, CI run of commit 1e6d9b4: 74.7 us at tt, ss_cold and ff_hot with a real residue
+       to remove. Worst stage-bench seed at ss_cold and ff_hot: STATUS_RV5
    * - RV6
      - The noise estimate left out A1's wideband noise that the first integrator samples.
      - moderate
@@ -233,7 +235,7 @@ already built, the status says so.
        ff with high resistance and capacitance (design notes).
      - Clock bench: lk1 and lk2 against the requests in clocks 18, 34 and 36 to 38 (rows
        clock_leak_connect and clock_leak_clear at the crossings of make crossed and at the sign-off
-       corners). STATUS_RV8
+       corners). make crossed (doc/runs/crossed_corners.txt): no lk1 or lk2 error at the nine crossings or at tt, ss_cold and ff_hot. Met.
    * - RV9
      - Leak sequence from the gain stage's release: FAST events in clocks 1 to 12, none in SETTLE,
        the first RUN event in clock 16, then every 16.
@@ -248,7 +250,7 @@ already built, the status says so.
      - minor
      - None. The summing-node side of every unit has already opened on p1e, so the stage's charge
        is not disturbed, and only A1's output sees the step.
-     - The FAST to RUN gap of the stage bench and the mismatch wake-up include it. STATUS_RV10
+     - The FAST to RUN gap of the stage bench and the mismatch wake-up include it. Stage bench, 16 seeds: gap -2.60 to +1.79 mV, most of it following A1's offset (RV1); this part was not separated out.
    * - RV11
      - leak and its counter must follow en low directly, or a clock stopped high after en falls
        leaves lk1 on.
@@ -275,21 +277,23 @@ already built, the status says so.
      - moderate
      - Both benches fit from 200 us after the tone (mismatch from 500 us, 1.01 ms record). The
        decks start the tone at sin(wt + atan 4), that is +76 degrees.
-     - tests/test_measure.py, half-cycle fits with offset and a decaying residue. STATUS_RV14
+     - tests/test_measure.py, half-cycle fits with offset and a decaying residue. Gain in the CI run of commit 1e6d9b4: 19.56 to 19.58 dB at the corners and 19.50 to 19.53 dB over the mismatch samples, fit residue 0.68 to 0.98 mV. Met.
    * - RV15
      - A constant final value fitted over 100 to 300 us absorbs most of a residue decaying with
        637 us, so a slow tail passes unseen.
      - serious
-     - Already so: measure.py wake fits an offset and the known 637 us exponential to whole
-       leak-period averages (C2); the mismatch bench uses it over the 200 us before its tone.
-     - tests/test_measure.py, the C2 cases. STATUS_RV15
+     - measure.py wake already fitted an offset and the 637 us exponential (C2), but the mismatch
+       bench fits it from 100 us, where the reviewer put the start at 150 us.
+     - CI run of commit 1e6d9b4: the fit took a fast tail of a few tens of microseconds for a slow
+       residue and read 296 us in three samples; fitted from 150 us the same records read at most
+       119.5 us. Open: the pre-tone record is to be lengthened (design notes, attempt 3).
    * - RV16
      - The plan's estimate of 10 ms of CPU per clock is several hundred times too low; at 1.3 to
        2.5 CPU-s per simulated us the long runs need 265 to 510 CPU-minutes.
      - serious
      - The records were shortened (gain 0.84 ms, mismatch 1.01 ms), and clock_gen lost 292 of its
        430 transistors with the counter and its latches.
-     - The CI run's time. STATUS_RV16
+     - The CI run's time. CI run of commit 1e6d9b4: 48.2 minutes on 8 cores, under the 75-minute bound and over the 30-minute aim (README).
 
 Review of the latch-free clock generator
 ----------------------------------------
@@ -313,7 +317,7 @@ worked these cases through by hand.
        at ss_cold, hold about 1.43 us; lk1 and lk2 never overlap, no runt.
      - none
      - None.
-     - Clock bench, rows clock_leak_connect and clock_leak_clear. STATUS_RV17
+     - Clock bench, rows clock_leak_connect and clock_leak_clear. make crossed (doc/runs/crossed_corners.txt): no lk1 or lk2 error at the nine crossings or at tt, ss_cold and ff_hot. Met.
    * - RV18
      - hp_sel left 15 at the falling edge that ends the last FAST event, while the late p1 was still
        on, with no set order against the early phase: about 0.36 mV of charge on the summing node,
@@ -323,7 +327,7 @@ worked these cases through by hand.
        on every unit whatever the code. lp_sel stays on the falling edge: the biquad uses both
        phases, and its own 45 us settling removes a step there.
      - tests/sequencer_tb.sv checks that hp_sel moves only at rising edges and lp_sel only at
-       falling ones: pass. Mismatch wake-up: STATUS_RV18
+       falling ones: pass. Mismatch wake-up, CI run of commit 1e6d9b4: unmet (RV15), for reasons that the stage bench traces to A1's offset (RV1).
    * - RV19
      - rst_hp is the OR of a falling-edge flop and its rising-edge copy; a decode in place of a flop
        would let a static hazard pulse the reset in RUN.
@@ -334,7 +338,7 @@ worked these cases through by hand.
      - The gain stage's reset is released at the rising edge, ahead of p1, as before.
      - none
      - None.
-     - Wake bench at every corner. STATUS_RV20
+     - Wake bench at every corner. Row wakeup, CI run of commit 1e6d9b4: 74.68 us at tt, ss_cold and ff_hot, both wakes. Met.
    * - RV21
      - en low must clear the leak requests, the counter and the code outputs, or a clock stopped
        after en falls leaves lk1 or lk2 on in power-down, and the reset test sees unknown outputs.
@@ -371,7 +375,7 @@ worked these cases through by hand.
      - No bench measures clock_gen's own non-overlap, early-to-late spacing and leak gating.
      - minor
      - Already so: benches/clock.sp measures all three.
-     - Clock bench at the sign-off corners and the crossings (make crossed). STATUS_RV26
+     - Clock bench at the sign-off corners and the crossings (make crossed). make crossed: non-overlap 37.6 to 74.0 ns, early-to-late lead 6.3 to 14.2 ns, p1e and p2e windows at least 1357 ns, no leak-phase error, at the nine crossings and the three sign-off corners. Met.
 
 Changes reviewed
 ----------------

@@ -22,36 +22,16 @@ from power-down in under 100 us, so that the channel can be duty-cycled.
 The OTA and the gain network are drawn and every whole-circuit figure below simulates their
 extracted layouts (Magic, capacitance only, parallel fingers merged); the biquad network, bias and
 clock_gen are schematics with estimated wire loads and MIM bottom plates. The block benches
-(stability, noise) use the extracted OTA. The model is not built yet. Runs:
-
-- "CI run": the whole `.ci/run` on a clean clone of commit 508b87a, 2026-12-20. Its wake bench
-  refused its records, because a harness default turned the duty cycle off (doc/design_notes.rst),
-  and its gain bench was stopped after 63 minutes to give the cores to the runs below, so neither
-  gives a figure. The decks of the other rows are unchanged since.
-- "wake run": `signoff sim signoff/clutchband.toml wake --corner tt,ss_cold,ff_hot` with the
-  corrected harness, same netlists and settings.
-- "first cut": the sign-off run of the first cut (schematic core, device bypass on), kept where no
-  newer figure exists and marked so.
-
-- "wake-only preview": the mismatch bench's netlist without its tone, 450 us, 8 fixed seeds at tt,
-  extracted core, final value fitted over the last 300 us.
-
-The two runs of the 8 mismatch seeds disagree. The mismatch bench takes the final value as the
-offset of its tone fit (fit residue 0.6 to 4.5 mV), and reads 74.7 us in two samples and 1117 to
-2283 us in six, all six settled only by the fitted 637 us exponential. The wake-only preview fits
-the final value without a tone and reads 74.7 us in five samples and 84.8 to 113.7 us in three. The
-final values differ by up to 14 mV between the two, so the tone fit's offset term is in question
-as well as the circuit. Both leave the row unmet.
-
-At ss_cold the leak counter in clock_gen gives no leak event in RUN, so the duty cycle's en never
-falls there and the wake row has no figure at that corner (doc/design_notes.rst, signoff/pending).
-A range gives the least and greatest value over the row's corners or samples.
+(stability, noise) use the extracted OTA. The model is not built yet. Every figure in the table
+is from the "CI run": the whole `.ci/run` on a clean clone of commit 1e6d9b4, 2026-12-21, which
+passed (signoff/pending lists what is open). A range gives the least and greatest value over the
+row's corners or samples.
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| gain_typical | >= 19.2 and <= 20.2 dB | not measured on this design (first cut: 19.61) | tt | open | CI run stopped |
-| gain | >= 19.2 and <= 20.2 dB | not measured on this design (first cut: 19.61 to 19.9) | ff_hot, ss_cold, tt | open | CI run stopped |
-| wakeup | <= 100 us | 74.68 (both wakes); no figure at ss_cold | ff_hot, tt; ss_cold open | open | wake run, extracted core |
+| gain_typical | >= 19.2 and <= 20.2 dB | 19.58 | tt | met | CI run, extracted core |
+| gain | >= 19.2 and <= 20.2 dB | 19.56 to 19.58 | ff_hot, ss_cold, tt | met | CI run, extracted core |
+| wakeup | <= 100 us | 74.68 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
 | phase_margin_gain_stage | >= 60 deg | 89.53 to 89.65 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_integrator1 | >= 60 deg | 71.61 to 76.36 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_integrator2 | >= 60 deg | 71.45 to 76.03 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
@@ -59,11 +39,11 @@ A range gives the least and greatest value over the row's corners or samples.
 | bias_startup | <= 20 us | 1.055 to 1.445 | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_current | >= 0.1 uA | 0.3976 to 0.6714 | ff_hot, ss_cold, tt | met | CI run, schematic |
-| active_power | <= 80 uW | 45.93 | tt | met | wake run, extracted core |
-| powerdown_current | <= 200 nA | 10.75 | ff_hot | met | CI run, extracted core |
+| active_power | <= 80 uW | 45.67 | tt | met | CI run, extracted core |
+| powerdown_current | <= 200 nA | 11.03 | ff_hot | met | CI run, extracted core |
 | noise | <= 50 uV | 28.02 (estimate) | tt | met | CI run, extracted OTA |
-| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.36 to 19.50 | 8 samples at tt | met | CI run, extracted core |
-| wakeup_mismatch | <= 100 us | 74.7 to 2283 (74.7 to 113.7 in the wake-only preview) | 8 samples at tt | unmet | CI run and wake-only preview, extracted core |
+| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.50 to 19.53 | 8 samples at tt | met | CI run, extracted core |
+| wakeup_mismatch | <= 100 us | 74.68 to 296.0: 74.68, 76.1 and 84.8 in three samples; 134.0, 157.1 and 296.0 (three) in five | 8 samples at tt | unmet | CI run, extracted core |
 | highpass_corner | >= 237.5 and <= 262.5 Hz | not built | | pending | |
 | lowpass_corner | >= 4750 and <= 5250 Hz | not built | | pending | |
 | thd | <= -55 dB (stretch) | not built (HD3 estimate -74.6 dB at ss_cold, doc/analysis.rst) | | pending | |
@@ -73,6 +53,21 @@ A range gives the least and greatest value over the row's corners or samples.
 | sequencer_route | <= 0 | not built | | pending | |
 | sequencer_setup | >= 0 ns | not built | | pending | |
 | sequencer_hold | >= 0 ns | not built | | pending | |
+
+The duty-cycle wake bench lets en fall inside a leak event under a 1.5 Vpp tone (425 to 433 mV at
+the output when it fell) and wakes a second time 20 us later; both wakes settle at the ready time
+at every corner. The gain is fitted over half a cycle of the 1 kHz tone (doc/analysis.rst).
+
+The mismatch samples do not settle as one slow exponential. In six of them the output still moves
+by 1.2 to 4.1 mV after ready with a time constant near 40 us, close to the biquad's 45 us, and is
+within a few tenths of a millivolt of its last value by 200 us; in two a slow drift of about
+0.4 mV remains. The bench fits the final value over the 200 us
+before its tone as an offset and the 637 us leak exponential. That fit takes part of the fast tail
+for a slow residue, so three samples read 296 us, the end of the pre-tone record. The same records
+with the final value fitted over the last 150 us before the tone (measure.py wake --span 150e-6)
+read 74.7 us in five samples and 96.4, 102.1 and 119.5 us in three. These are the same CI run's
+records post-processed by hand, not a sign-off figure. Both readings leave the row unmet. The
+analysis and the next attempt are in doc/design_notes.rst.
 
 The drawn blocks have their own configurations, each with one row on the block alone, zero DRC
 errors in the kit's KLayout deck and Magic's full rules, and an LVS match (doc/layout.rst):
@@ -95,15 +90,17 @@ Design-review runs, also on the schematic:
 | A2 swing at 1.68 Vpp output (DR2) | A2 peak 0.428 V per side, output 0.433 V | ss_cold | review, doc/runs/swing.txt |
 | Wake-up during a 100 us avdd ramp (DR5) | ready at 140.3 us, no output sample outside 2 mV | ss_cold | review, doc/runs/wake_ramp.txt |
 | Noise parts (noise bench) | gain stage 23.5 uVrms, biquad referred to input 12.4 uVrms | tt | sign-off |
+| Crossed corners: bias, stability, ratios and clock benches | every row met: phase margin at least 69.99 deg (common mode, ff_highrc), non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
 
 
-Run times. The whole-circuit transients now run without device bypass and with the extracted
-core, at about 2.5 CPU-seconds per simulated microsecond against 1 for the first cut. In the CI run
-of commit 508b87a, with fourteen whole-circuit runs and other simulations sharing the 8 cores, the
-mismatch samples (1.45 ms each) took about 45 CPU-minutes each and 97 minutes of wall time.
-A whole CI run is therefore expected near 100 minutes, over both the 30-minute aim and the
-75-minute bound, and under the 120-minute limit of a landing. This is listed in signoff/pending.
-The block benches take seconds, and make layout about 10 seconds.
+Run times. The CI run took 48.2 minutes on 8 cores (2892 s from clone to the printed pending
+list), under the 75-minute bound and over the 30-minute aim. The whole-circuit transients run
+without device bypass, with the damped trapezoidal rule and with the extracted core, all fourteen at
+once on the 8 cores. In that run each gain record (0.84 ms) took 37 to 40 minutes of wall time,
+each duty-cycle wake record (0.68 ms) 31 to 33 minutes and each mismatch sample (1.01 ms) 45 to 46
+minutes; the spec check took 2824 s in all. The block benches take seconds, and make layout about
+10 seconds. Before the records were shortened and clock_gen lost its 292 latch and counter
+transistors, the CI run of commit 9a4ab8b took 84 minutes.
 
 The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
 no periodic noise analysis: the gain stage in its hold state (23.55 uVrms), the kT/C and summing
@@ -148,6 +145,8 @@ Longer runs, each writing its record under doc/runs/:
 
 - `make corners CORNER=ss VDD=1.62 T=0`: gain and wake at one corner, plus the gain stage's
   mismatch run (benches/stage_wake.sp over 16 fixed seeds at that corner).
+- `make stage-worst SAMPLES=N`: the gain stage's bench over seeds 1 to N at ss_cold and ff_hot, to
+  rerun the worst seed of the record at tt, which is seed N.
 - `make crossed`: the block benches at the crossings of process, supply, temperature and passives.
 - `make review`: the runs of the design review.
 - `make layout`: draws the OTA and the gain network, extracts them (capacitance only) and merges
