@@ -190,7 +190,7 @@ the gain stage alone with the bias, clock_gen, the sequencer and the biquad's sa
      - moderate
      - The duty-cycle wake bench at every corner, whose tone leaves a real residue.
      - Row wakeup, CI run of commit 1e6d9b4: 74.7 us at tt, ss_cold and ff_hot with a real residue
-       to remove. Worst stage-bench seed at ss_cold and ff_hot: STATUS_RV5
+       to remove. Worst stage-bench seed at tt (seed 11, 217.9 us) rerun at ss_cold and ff_hot by make stage-worst (doc/runs/stage_wake_worst.txt): 74.68 and 79.0 us, gap -1.75 and -2.04 mV.
    * - RV6
      - The noise estimate left out A1's wideband noise that the first integrator samples.
      - moderate

@@ -82,7 +82,7 @@ start-up enable on the wrong polarity, caught by bias_current), tests/faults/ota
 (one CMFB sense unit missing, caught by LVS of ota) and tests/faults/gain_network_layout_floating_top.patch
 (a leak bit's top plate left unconnected, caught by LVS of gain_network).
 
-Design-review runs, also on the schematic:
+Design-review runs, on the schematic unless the row says otherwise:
 
 | Run | Figure | Corner | Record |
 |---|---|---|---|
@@ -90,8 +90,13 @@ Design-review runs, also on the schematic:
 | A2 swing at 1.68 Vpp output (DR2) | A2 peak 0.428 V per side, output 0.433 V | ss_cold | review, doc/runs/swing.txt |
 | Wake-up during a 100 us avdd ramp (DR5) | ready at 140.3 us, no output sample outside 2 mV | ss_cold | review, doc/runs/wake_ramp.txt |
 | Noise parts (noise bench) | gain stage 23.5 uVrms, biquad referred to input 12.4 uVrms | tt | sign-off |
+| Gain stage alone, 16 seeds (stage part of make corners) | wake-up at the ready time in 14 seeds, 171.6 and 217.9 us in seeds 6 and 11; FAST to RUN gap -2.60 to +1.79 mV; A1 offset sigma 2.85 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
+| Its worst seed (11) at the other corners | 74.68 us at ss_cold and 79.0 us at ff_hot; gap -1.75 and -2.04 mV | ss_cold, ff_hot | make stage-worst SAMPLES=11, doc/runs/stage_wake_worst.txt, extracted core |
 | Crossed corners: bias, stability, ratios and clock benches | every row met: phase margin at least 69.99 deg (common mode, ff_highrc), non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
 
+
+The swing and avdd-ramp runs date from before the leak counter moved into the sequencer and were
+not rerun. make crossed reran the ratios at the sign-off corners, with the same figures.
 
 Run times. The CI run took 48.2 minutes on 8 cores (2892 s from clone to the printed pending
 list), under the 75-minute bound and over the 30-minute aim. The whole-circuit transients run
