@@ -116,7 +116,8 @@ cw_rhpb rhpb 0 15f
 cw_rlp rlp 0 15f
 cw_rlpb rlpb 0 15f
 
-* A 3 ns step limit holds the edges to about 1 ns.
+* A 3 ns step limit. The edge figures have not been compared with a finer step since the
+* transients moved to xmu = 0.4; the clock rows keep 18 ns or more of margin.
 .save v(p1) v(p2) v(p1e) v(p2e) v(lk1) v(lk2) i(vavdd) i(vdvdd)
 
 .control

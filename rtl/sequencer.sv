@@ -1,4 +1,4 @@
-// Wake-up sequencer for one clutchband channel, run on the falling edge of clk.
+// Wake-up sequencer for one clutchband channel, run on the falling edge of clk, with the outputs that gate the phases re-timed for clock_gen.
 `timescale 1ns/1ps
 
 module sequencer #(
