@@ -12,7 +12,7 @@ SIM_OUT = build/sim/$@
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all rtl typ corners stage-worst test unit sequencer signoff pending review layout crossed clean
+.PHONY: all rtl typ corners stage-worst model seq flow datasheet record test unit sequencer signoff pending review layout crossed clean
 
 all: rtl
 
@@ -53,6 +53,29 @@ stage-worst: rtl layout
 	    cat build/sim/stage-worst-$$corner.log; \
 	    echo "## $$corner"; $(PYTHON) benches/spread.py build/sim/stage-worst-$$corner/spec/stage_wake; \
 	  done; } | tee doc/runs/stage_wake_worst.txt
+
+# MODEL
+# The OTA and capacitor-ratio runs at each sign-off corner, the parameter file that they give, and
+# the model's corners, Q, gain and THD (build/sim/model/spec/model/CORNER/params.json).
+model: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/sim/model | tee build/model.log
+
+# SEQUENCER
+# The reset test and the self-checking bench around the model, then the stock OpenROAD flow.
+seq: rtl
+	signoff sim $(CONFIG) sequencer flow --out build/sim/seq | tee build/seq.log
+
+flow:
+	flow/run.sh
+
+# DATASHEET
+# record copies the table of the last whole sign-off run into doc/runs/signoff, and datasheet reruns
+# the model bench at tt and writes doc/datasheet.md and its plots from that record.
+datasheet: layout
+	$(PYTHON) doc/datasheet.py
+
+record:
+	$(PYTHON) doc/datasheet.py --record build/signoff/clutchband
 
 # LAYOUT
 PYTHON_EXE ?= python3

@@ -34,10 +34,10 @@ einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
 ib1 ib1 0 0.5u
 xa1 s1p s1n o1p o1n vcm ib1 high 0 0 high 0 avdd 0 ota
-xcin1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcin1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcf1p s1p o1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
-xcf1n s1n o1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
+xcin1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
+xcin1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
+xcf1p s1p o1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
+xcf1n s1n o1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
 rleak1p s1p o1n {leak_ohms}
 rleak1n s1n o1p {leak_ohms}
 cs1p s1p 0 0.1p

@@ -36,10 +36,10 @@ vdiff diff 0 dc 0 ac 1
 einp acinp vcm diff 0 0.5
 einn acinn vcm diff 0 -0.5
 xa2 acsump acsumn acoutp acoutn vcm ib2 high 0 0 high 0 avdd 0 ota
-xcinp acinp acsump sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcinn acinn acsumn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcfp acsump acoutn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
-xcfn acsumn acoutp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
+xcinp acinp acsump sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
+xcinn acinn acsumn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
+xcfp acsump acoutn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
+xcfn acsumn acoutp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
 rbp acsump acoutn 1t
 rbn acsumn acoutp 1t
 csump acsump 0 0.1p

@@ -5,8 +5,8 @@ clutchband capacitor ratios at the cap corners
 vdrive drive 0 dc {vdd/2} ac 1
 
 * GAIN STAGE
-xcin drive s_cin sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060
-xcf drive s_cf sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106
+xcin drive s_cin sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
+xcf drive s_cf sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
 xcl drive s_cl sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
 vcin s_cin 0 0
 vcf s_cf 0 0

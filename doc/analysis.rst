@@ -140,9 +140,9 @@ OTA bandwidth and swing
 Gain error from the GBW
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The gain stage is a continuous-time capacitive amplifier with Cin = 1060 Cu and Cf = 106 Cu, so
-its feedback factor is beta = 106/(1060 + 106 + 10.8) = 0.090 with the 0.1 pF summing-node
-parasitic. With a dominant-pole OTA the closed-loop error at frequency f is 1/(beta A0) in phase
+The gain stage is a continuous-time capacitive amplifier with Cin = 1060 Cu and Cf = 106 Cu in the
+first cut (1100 and 110 Cu now, which leaves the ratios below as they were), so its feedback factor
+is beta = 106/(1060 + 106 + 10.8) = 0.090 with the 0.1 pF summing-node parasitic. With a dominant-pole OTA the closed-loop error at frequency f is 1/(beta A0) in phase
 with the signal plus f/(beta GBW) in quadrature. At 1 kHz the quadrature part is 2.4e-3 for
 4.7 MHz, which costs 2.4e-5 dB of gain and 0.135 degrees of phase. At 5 MHz it would be 2.1e-5 dB,
 so the shortfall in GBW moves the 1 kHz gain by about 3e-6 dB. The error that remains is set by

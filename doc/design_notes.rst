@@ -235,3 +235,45 @@ Wake-up with mismatch, attempt 3
   arrays in use) differs between the two codes, so the return is a step of a few millivolts that
   settles with the biquad at 5 kHz. Returning lp_sel at the start of FAST, or not using code 15 at
   all, would move that step 35 us earlier. Neither was run.
+
+High-pass corner of the drawn gain network
+------------------------------------------
+
+- The model bench's first run on the extracted gain network gave Cl/Cf = 0.0918 at code 8, where
+  the schematic gives 8/106 = 0.0755. That puts the high-pass corner near 302 Hz, outside the 5%
+  of the specification, and it also explains the transistor gain of 19.56 to 19.58 dB at 1 kHz in
+  the earlier CI runs, which is what a 300 Hz corner gives.
+- Cause. Wiring that joins a leak unit's top and bottom nets adds to Cl when the unit is
+  connected, and the drawn units had 2.3 fF of it per unit in bit 3 (18.6 fF between leaktopp3 and
+  leakbottomp3). About 1 fF of it was within the unit and the rest came from the neighbouring
+  unit: each unit's top riser (met3 and met4) ran 0.38 um from the next unit's bottom riser. The
+  bottom risers also crossed the summing-node strap bus and the top columns the output bus, which
+  added 3 fF more at code 8. Cf's own wiring is 0.53 fF per unit and is the same in every row.
+- Fix, in three parts. Neighbouring units alternate the side of their top riser, so a top riser
+  faces a top riser and a bottom one a bottom one. A vss riser runs between each unit's own top and
+  bottom risers. The strap buses are ordered avdd, the bottom buses, vcm, the top buses, sum, vss,
+  out, so no bottom riser crosses the summing-node bus. Bit 3's top-to-bottom wiring fell from
+  18.6 to 5.9 fF, and the wiring left at code 8 is about 8.6 fF against 4.5 fF that Cf's own
+  wiring would balance. Cf and Cin therefore grew by 4% to 110 and 1100 Cu, in rows of 55 units,
+  which gives Cl/Cf = 0.0765 and Cin/Cf = 9.971 at tt (model bench, extracted core). The vss riser
+  adds to the units' top-plate parasitic (0.69 of Cl at tt against 0.58 before).
+- The layout stays DRC clean and matches its schematic (signoff run of signoff/gain_network.toml,
+  with its planted fault, which was moved to the new riser code). The block is 44,983 um².
+
+Wake-up band in the model
+-------------------------
+
+- The sequencer's self-checking bench around the model found ready rising while vout was still
+  outside the 2 mV band, in every wake with A1 offsets of +6 and -4 mV: 2.84 mV from the settled
+  reference at +6 mV with the block-run parameters of tt.
+- Cause. The model reproduces what the mismatch records show. FAST's 12 leak events at code 15
+  remove about 80% of the gain stage's step to its RUN equilibrium, which sits at
+  vos1 (1 + Cpt/Cl). The biquad, released early at code 15, follows FAST's exponential with a lag
+  of about 24 us and finished at code 8 from SETTLE on, which is slower still. The error at ready
+  was about 0.47 times the offset.
+- Fix. FAST lasts 16 clocks and lp_sel stays at 15 through SETTLE, so the biquad takes the pin
+  code with ready. The model was run with FAST at 12 to 18 clocks and SETTLE at 2 to 4 clocks,
+  with and without code 15 through SETTLE. Only the 16-clock FAST with code 15 through SETTLE held
+  the band at ready at +8.5 mV with the tt parameters; a 16-clock FAST alone failed at 8.5 mV
+  (2.58 mV), and 14 clocks with code 15 through SETTLE failed there too (2.63 mV). The change
+  costs 4 clocks (11.6 us) of wake-up.

@@ -377,6 +377,77 @@ worked these cases through by hand.
      - Already so: benches/clock.sp measures all three.
      - Clock bench at the sign-off corners and the crossings (make crossed). make crossed: non-overlap 37.6 to 74.0 ns, early-to-late lead 6.3 to 14.2 ns, p1e and p2e windows at least 1357 ns, no leak-phase error, at the nine crossings and the three sign-off corners. Met.
 
+Review of the resized gain stage and the longer FAST
+----------------------------------------------------
+
+The model bench showed the extracted leak units larger than drawn, so Cin and Cf grew to 1100 and
+110 Cu and the leak units' wiring was redrawn (design notes, high-pass corner of the drawn gain
+network). The sequencer's bench around the model then showed ready rising outside the band, so
+FAST grew from 12 to 16 clocks and lp_sel stays at 15 through SETTLE (design notes, wake-up band in
+the model). A third reviewer, who saw only the specification and the changed plan, worked these
+cases through with scratch calculations of their own: a clock-by-clock model of the sequence, a
+sampled-data high-pass calculation and a Monte Carlo run of one leak unit's switches. No project
+bench was run in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - RV27
+     - The biquad lags FAST's 21.6 us decay by about 27 us at code 15, and it starts from A1's
+       offset plus twice A2's and once A3's (about 21 mV rss at 3 sigma, not 10 mV). With a 5 mV
+       residue and a 0.5 mV gap, the output is 2.36 mV off at ready and in the band at 104 us;
+       with A2 at 8.5 mV, at 116 us.
+     - high
+     - Partly taken: lp_sel stays at 15 through SETTLE and FAST has 16 clocks. Not taken: releasing
+       rst_hp with rst_lp two clocks into RESET, and a larger input pair for A2 and A3. Neither
+       was run.
+     - RV27_STATUS
+   * - RV28
+     - Each leak unit's switches inject charge with their own threshold mismatch, so FAST (code 15)
+       and RUN (code 8) land on equilibria that differ with sigma 0.41 mV (scratch Monte Carlo of
+       one unit, minimum switches), and at hp code 1 with sigma 1.66 mV and a 4.9 ms pole.
+     - high
+     - Not taken: PMOS-only switches on the summing-node side would cut the spread by about 2.4,
+       but they change the gain network's schematic and layout. The wake-up row is specified at
+       code 8, the nominal code of the specification.
+     - RV28_STATUS
+   * - RV29
+     - A final value fitted over 100 to 300 us absorbs most of a gap that decays with the 629 us
+       pole, so the mismatch bench cannot see it.
+     - high
+     - Already so in part: the fit takes an offset and the leak exponential, not an offset alone,
+       and tests/test_measure.py holds a slow residue that must be extrapolated, not taken as
+       final. RV29_FIX
+     - RV29_STATUS
+   * - RV30
+     - hp_sel and lp_sel change at the falling edge, while the late p1 is still on for 10 ns, so a
+       dropped leak unit can leave its charge on Cf (0.067 Vmid).
+     - medium
+     - Already so for hp_sel, which moves at the rising edge since RV18, where a leak event can
+       only be in its clear. lp_sel still moves at the falling edge: a dropped biquad unit loses
+       one sample's charge, which settles with the biquad (45 us at code 8), not with the leak pole.
+     - tests/sequencer_tb.sv (hp_sel only at rising edges, lp_sel only at falling ones): pass. The
+       sequencer bench changes codes in RUN with skewed bits: pass.
+   * - RV31
+     - bias_ok is asynchronous; the wait for the next falling edge after it is missing from the
+       budget (ready at 92.5 us worst case).
+     - low
+     - Already so: bias_ok passes a two-flop synchroniser cleared by en low. The extra clock is in
+       the transistor figures, which read ready at 86.25 us at tt.
+     - Sequencer bench (bias_ok 10.3 and 37.6 clocks late, and already high): pass. Ready time in
+       the wake and mismatch benches.
+
+The reviewer found the gain (19.65 dB), the high-pass corner at codes 1, 8 and 15 (32.8, 253.8 and
+460.5 Hz, within 3.3% of proportional), FAST's 16 events, the return from code 15 to the pin code,
+A1's stability and swing with the larger capacitors, the noise and power budgets, and the
+sequencer's handling of en pulses and code changes sound.
+
 Changes reviewed
 ----------------
 
@@ -404,3 +475,7 @@ Changes reviewed
 - The gain bench fits half a cycle from 200 us after its tone (0.84 ms record), and the mismatch
   bench reads the wake-up before its tone and the gain by a half-cycle fit (1.01 ms record, RV14,
   RV16).
+- Cin and Cf are 1100 and 110 Cu in rows of 55 units, and the leak units' risers alternate sides
+  with a vss riser between each unit's own pair (RV27 onwards).
+- FAST lasts 16 clocks and lp_sel stays at 15 through SETTLE (RV27).
+- The gain bench also runs the model bench's block runs and the model, and prints model_error_db.

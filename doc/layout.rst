@@ -159,10 +159,10 @@ OTA, and the gating cells are the kit's sky130_fd_sc_hd cells, placed from the k
 Floorplan
 ---------
 
-The block is 176.2 x 247.3 um (43,578 um²). A switch band runs across the middle, with a MIM field
+The block is 181.9 x 247.3 um (44,983 um²). A switch band runs across the middle, with a MIM field
 above and below it:
 
-- Each field half holds 22 rows of 53 units of 2 x 2 um. A row shares one met3 bottom plate and
+- Each field half holds 22 rows of 55 units of 2 x 2 um. A row shares one met3 bottom plate and
   one met4 strip over its top plates, and the rows are 3.48 um apart, which leaves the 1.2 um
   between bottom plates that the kit asks for.
 - P rows take their top plates left on met5 to the sump bus and their bottom plates right on met2,
@@ -175,6 +175,13 @@ above and below it:
   1/0.15 um gates each, in the order outn, bot, leakbottom, clear, vcm, clear, leaktop, top, sump.
   The two clear gates share one poly contact. The unit's plates drop straight onto its own
   leaktop and leakbottom risers, and the buses of each bit join its units in the strap channel.
+- Neighbouring leak units alternate the side of their top riser, so a top riser faces a top riser
+  and a bottom riser a bottom one, and a vss riser runs between each unit's own top and bottom
+  risers. The strap buses run, from the band's centre outward, avdd, the four bottom buses, vcm,
+  the four top buses, sum, vss and out, so no bottom riser crosses the summing-node bus. Wiring
+  between a unit's top and bottom nets adds to its leak capacitance whenever the unit is
+  connected, and these three measures cut it at code 8 from 21.5 to about 8.6 fF (design notes,
+  high-pass corner of the drawn gain network).
 - The reset switches sit at the left end of each slice row as two 1 um fingers with a 2 um long
   middle diffusion.
 - The 27 gating cells and 12 tap cells fill two rows left of the slices, on a shared VGND rail.
@@ -194,8 +201,8 @@ Matching
   centre, bit 1 at ±1, bit 2 at ±2 and ±3, bit 3 at ±4 to ±7 slice pitches). Cin, Cf and every
   leak bit of the P side therefore share one centroid at (0, -1.74 um), and those of the N side
   one at (0, +1.74 um). The interleaved rows cancel gradients between the two sides as well.
-- Every Cin and Cf row is the same 53-unit row with the same exits, so the wiring between the
-  plates of a row (28.3 fF, mostly met4 over the gaps between units) comes in the same proportion
+- Every Cin and Cf row is the same 55-unit row with the same exits, so the wiring between the
+  plates of a row (about 0.53 fF a unit, mostly met4 over the gaps between units) comes in the same proportion
   as the units, and Cin/Cf stays at 10.
 - Each field half is ringed by dummy rows and columns, and the leak rows by a ring row on their
   outer side and a column of end dummies. Every dummy has both plates on vss, so LVS drops it
@@ -203,8 +210,8 @@ Matching
 - The two halves of the band are mirror images about the centre line. The field is symmetric
   about the block's centre with P and N swapped, since the side buses change sides with the side.
 - The switches and wiring are the same for every leak unit. The extracted wiring capacitance on
-  the top plate is 8.4, 9.0, 9.1 and 9.0 fF per unit for bits 0 to 3, and on the bottom plate
-  9.1, 9.5, 9.5 and 9.3 fF.
+  the top plate is 9.4, 10.3, 9.2 and 8.4 fF per unit for bits 0 to 3, and on the bottom plate
+  8.7, 9.5, 8.8 and 8.2 fF.
 
 Coupling between a summing node and its own output adds to Cf, so two details keep it small. The
 vss strap between slices takes the coupling from one slice's sump column to the next slice's outn
@@ -220,8 +227,8 @@ switch finger as an instance of its own, which is what a mismatch run needs. It 
 time: in a 40 us window of the whole-circuit gain testbench at tt, the extracted network took 19
 to 26% more CPU time than the schematic, and merging the MIM units into one instance per
 capacitor won back about half of that. Strips of 1.1 x 11 um would cut the MIM instances by a
-factor of three, but Cf would become 35 strips (105.5 Cu), an odd count that cannot be split
-about the centroid, and they would not touch the switch fingers.
+factor of three, but 110 Cu is not a whole number of such strips (about 3.0 Cu each), and they
+would not touch the switch fingers.
 
 Verification
 ------------
@@ -243,13 +250,13 @@ the differential gain at 10 kHz.
    * - LVS
      - 360 devices and 20 ports match, dummies dropped
    * - Extracted wiring
-     - 3,832 fF in total, capacitance only
+     - 3,956 fF in total, capacitance only
    * - Cin/Cf, tt
-     - 9.969
+     - 9.971
    * - Cin/Cf, ss_cold
-     - 9.975
+     - 9.976
    * - Cin/Cf, ff_hot
-     - 9.963 (limits 9.9 and 10.1)
+     - 9.965 (limits 9.9 and 10.1)
    * - Planted fault
      - caught by LVS
 
@@ -262,17 +269,17 @@ not in proportion to the units:
    * - Coupling to sump (the same to sumn with P and N swapped)
      - Extracted (fF)
    * - inp, in parallel with Cin
-     - 566.9
+     - 588.3
    * - outn, in parallel with Cf
-     - 59.9
+     - 62.0
    * - inn, across from the other side
-     - 12.7
+     - 13.1
    * - outp, across from the other side
      - 1.3
    * - sumn
-     - 291.5
+     - 302.4
    * - vss
-     - 111.1
+     - 118.4
 
 Only the couplings to driven nodes (the inputs and the outputs) enter Cin/Cf. The summing node's
 capacitance to vss, to the other summing node and to the switch junctions does not, because the

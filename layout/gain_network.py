@@ -10,7 +10,7 @@ from drawing import Drawing, contact_rows, picture, snap
 UNIT = 2000          # cap_mim_m3_1 of 2 x 2 um
 COLUMN = 2840        # units 0.84 um apart on one bottom plate
 ROW = 3480           # bottom plates 1.2 um apart
-ROW_UNITS = 53       # Cf is two rows a side, Cin twenty
+ROW_UNITS = 55       # Cf is two rows a side, Cin twenty
 CIN_ROWS = 20
 SLICE = 3480         # leak unit and switch slice pitch
 FINGER = 1000        # switch width
@@ -33,7 +33,7 @@ PORTS = ("inp inn sump sumn outp outn vcm rhp rhpb lk1 lk1b lk2 lk2b p1e hp_sel0
          "avdd vss").split()
 
 # Side buses beyond the field ring: top plates on met5, Cin bottoms on met3, Cf bottoms on met2
-SIDE_BUSES = {"sum": ("met5", 80600, 1600), "in": ("met3", 86100, 1000), "out": ("met2", 87600, 1000)}
+SIDE_BUSES = {"sum": ("met5", 83440, 1600), "in": ("met3", 88940, 1000), "out": ("met2", 90440, 1000)}
 
 # Pin spots (x, y) of the kit cells, on their li pin squares
 PINS = {
@@ -230,9 +230,15 @@ class Band:
 
 
 GATE_LEVELS = [f"{kind}{bit}" for kind in ("top", "clear", "bot") for bit in range(4)] + ["reset"]
-SOURCE_DRAIN_LEVELS = (["avdd", "sum"] + [f"lt{bit}" for bit in range(4)] + ["vcm"]
-                       + [f"lb{bit}" for bit in range(4)] + ["out", "vss"])
+SOURCE_DRAIN_LEVELS = (["avdd"] + [f"lb{bit}" for bit in range(4)] + ["vcm"]
+                       + [f"lt{bit}" for bit in range(4)] + ["sum", "vss", "out"])
 LAND = 8700          # where the leak unit's plates turn into met3 risers
+
+
+def riser_side(position):
+    """1 where the unit's top riser is on its right, -1 where it is on its left. Neighbouring
+    units alternate, so a top riser faces a top riser and a bottom one a bottom one."""
+    return 1 if position % 2 == 0 else -1
 
 
 def leak_net(name, side):
@@ -272,13 +278,14 @@ def draw_half(drawing, unit, band, half, side):
             drawing.box("met4", x - 1000, 740, x + 1000, 2740)
 
             # top plate out on met4 between the ring units, bottom plate under them on met2
-            drawing.box("met4", x + 1000, 2340, x + 1550, 2740)
-            drawing.box("met4", x + 1150, 2340, x + 1550, LAND + 165)
-            drawing.square("via3", x + 1350, LAND, 200)
-            drawing.square("via2", x - 500, 3150, 200)
-            drawing.box("met2", x - 1500, 2965, x - 315, 3335)
-            drawing.box("met2", x - 1500, 2965, x - 1200, LAND + 185)
-            drawing.square("via2", x - 1350, LAND, 200)
+            m = riser_side(position)
+            drawing.box("met4", x + m * 1000, 2340, x + m * 1550, 2740)
+            drawing.box("met4", x + m * 1150, 2340, x + m * 1550, LAND + 165)
+            drawing.square("via3", x + m * 1350, LAND, 200)
+            drawing.square("via2", x - m * 500, 3150, 200)
+            drawing.box("met2", x - m * 1500, 2965, x - m * 315, 3335)
+            drawing.box("met2", x - m * 1500, 2965, x - m * 1200, LAND + 185)
+            drawing.square("via2", x - m * 1350, LAND, 200)
         drawing.place(unit, x, 5740)
         drawing.box("met4", x - 800, 4740, x + 800, 7145)
         drawing.square("via3", x, 6980, 200)
@@ -326,10 +333,16 @@ def draw_half(drawing, unit, band, half, side):
 
         # risers from the leak unit to its own top and bottom buses
         if position != RESET_POSITION:
-            for name, dx in ((f"lt{bit}", 1350), (f"lb{bit}", -1350)):
+            m = riser_side(position)
+            for name, dx in ((f"lt{bit}", m * 1350), (f"lb{bit}", -m * 1350)):
                 net = leak_net(name, side)
                 drawing.box("met3", x + dx - 200, LAND - 250, x + dx + 200, abs(straps.levels[net]) + 250)
                 straps.land(net, x + dx, "via2")
+
+            # A vss riser between the unit's own top and bottom risers takes their coupling,
+            # which would add to the unit's leak capacitance.
+            drawing.box("met3", x - 200, LAND - 250, x + 200, abs(straps.levels["vss"]) + 250)
+            straps.land("vss", x, "via2")
 
     # wells and ties
     left, right = RESET_POSITION * SLICE - 2300, 7 * SLICE + 1600

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter int RESET_CLOCKS = 6, LP_RESET_CLOCKS = 2, FAST_CLOCKS = 12, SETTLE_CLOCKS = 2
+  parameter int RESET_CLOCKS = 6, LP_RESET_CLOCKS = 2, FAST_CLOCKS = 16, SETTLE_CLOCKS = 2
 ) (
   input  logic       clk, en, bias_ok,
   input  logic [3:0] hp_code, lp_code,
@@ -64,6 +64,8 @@ module sequencer #(
   always_comb leak_count_next = (state_next <= RESET) ? 4'd0 : leak_count + 4'd1;
 
   // CODE CAPTURE
+  // The biquad keeps code 15 through SETTLE, so it follows the end of FAST at its fastest, and
+  // takes the pin code with ready; every branch scales with the code, so the change adds no step.
   // A code is taken only after two successive samples agree, and code 0 becomes 1 because a
   // zero leak array leaves the gain stage without a DC path.
   always_comb begin
@@ -109,7 +111,7 @@ module sequencer #(
       leak_q    <= (state_next == FAST) || ((state_next > RESET) && (leak_count_next == 4'd0));
       ready_q   <= (state_next == RUN);
       hp_sel_q  <= (state_next >= SETTLE) ? hp_taken_next : 4'hf;
-      lp_sel_q  <= (state_next >= SETTLE) ? lp_taken_next : 4'hf;
+      lp_sel_q  <= (state_next == RUN) ? lp_taken_next : 4'hf;
     end
 
   // RE-TIMING FOR THE PHASES

@@ -7,10 +7,10 @@ xp a onb b avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 
 .subckt gain_network inp inn sump sumn outp outn vcm rhp rhpb lk1 lk1b lk2 lk2b p1e hp_sel0 hp_sel1 hp_sel2 hp_sel3 avdd vss
 
 * INPUT AND FEEDBACK CAPACITORS
-xcinp sump inp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060 $ 1060 Cu, ten times Cf for 20 dB
-xcinn sumn inn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1060 m=1060 $ 1060 Cu, ten times Cf for 20 dB
-xcfp sump outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106 $ 106 Cu, 8 Cu of leak gives 250 Hz at code 8
-xcfn sumn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=106 m=106 $ 106 Cu, 8 Cu of leak gives 250 Hz at code 8
+xcinp sump inp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100 $ 1100 Cu, ten times Cf for 20 dB
+xcinn sumn inn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100 $ 1100 Cu, ten times Cf for 20 dB
+xcfp sump outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110 $ 110 Cu, so that 8 leak units with their extracted wiring give 250 Hz
+xcfn sumn outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110 $ 110 Cu, so that 8 leak units with their extracted wiring give 250 Hz
 
 * RESET SWITCHES
 xresetpn sump rhp outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ minimum L, 2 um wide to charge Cin quickly from the OTA output at wake-up

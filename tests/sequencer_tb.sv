@@ -3,7 +3,7 @@
 
 module sequencer_tb;
 
-  localparam int R = 6, L = 2, F = 12, S = 2;
+  localparam int R = 6, L = 2, F = 16, S = 2;
   localparam real T = 2893.5;
 
   logic       clk = 1'b1, en = 1'b1, bias_ok = 1'b0;
@@ -80,7 +80,7 @@ module sequencer_tb;
     if (j < 0)              return {5'b01100, 4'hf, 4'hf};
     if (j < R)              return {2'b01, j < L, 2'b00, 4'hf, 4'hf};
     if (j < R + F)          return {5'b00010, 4'hf, 4'hf};
-    if (j < R + F + S)      return {3'b000, leak_run, 1'b0, taken(hp_code), taken(lp_code)};
+    if (j < R + F + S)      return {3'b000, leak_run, 1'b0, taken(hp_code), 4'hf};
     return {3'b000, leak_run, 1'b1, taken(hp_code), taken(lp_code)};
   endfunction
 

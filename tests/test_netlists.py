@@ -93,11 +93,11 @@ def units_between(name, first, second):
 
 
 def test_gain_network_capacitors():
-    assert units_between("gain_network", "sump", "inp") == 1060
-    assert units_between("gain_network", "sumn", "inn") == 1060
-    assert units_between("gain_network", "sump", "outn") == 106
-    assert units_between("gain_network", "sumn", "outp") == 106
-    assert units("gain_network") == 2 * (1060 + 106 + 15)
+    assert units_between("gain_network", "sump", "inp") == 1100
+    assert units_between("gain_network", "sumn", "inn") == 1100
+    assert units_between("gain_network", "sump", "outn") == 110
+    assert units_between("gain_network", "sumn", "outp") == 110
+    assert units("gain_network") == 2 * (1100 + 110 + 15)
 
 
 def test_biquad_network_capacitors():

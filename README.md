@@ -77,10 +77,16 @@ errors in the kit's KLayout deck and Magic's full rules, and an LVS match (doc/l
 | signoff/ota.toml | ota_dc_gain >= 66 dB | 68.5 to 69.1 dB | ss_cold, tt, ff_hot, extracted |
 | signoff/gain_network.toml | cin_over_cf 9.9 to 10.1 | 9.963 to 9.975 | ff_hot, tt, ss_cold, extracted |
 
-Planted faults, each a patch applied to a copy: tests/faults/startup_enable_inverted.patch (bias
-start-up enable on the wrong polarity, caught by bias_current), tests/faults/ota_layout_missing_unit.patch
-(one CMFB sense unit missing, caught by LVS of ota) and tests/faults/gain_network_layout_floating_top.patch
-(a leak bit's top plate left unconnected, caught by LVS of gain_network).
+Planted faults, each a patch that the sign-off run applies to a copy of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/startup_enable_inverted.patch | bias start-up enable on the wrong polarity | bias_current |
+| tests/faults/biquad_extra_unit.patch | bit 3 of the biquad's A array with 9 units a side, which moves the model's low-pass corner by about 6% | lowpass_corner, through the model bench |
+| tests/faults/ota_layout_missing_unit.patch | one CMFB sense unit missing from the OTA layout | LVS of ota |
+| tests/faults/gain_network_layout_floating_top.patch | one leak unit's top plate left unconnected in the layout | LVS of gain_network |
+| tests/faults/ready_one_state_early.patch | ready raised on entry to SETTLE | sequencer_bench |
+| tests/faults/code_restored_in_fast.patch | the pin codes restored on entry to FAST | sequencer_bench |
 
 Design-review runs, on the schematic unless the row says otherwise:
 
@@ -132,10 +138,12 @@ samples it (8.80 uVrms), each referred to the input (doc/analysis.rst).
 | spice/ | One hand-written subcircuit a block: ota, gain_network, gain_stage, biquad_network, biquad, bias, clock_gen, and the analog top clutchband |
 | layout/ | klayout.db scripts that draw the core (ota.py, gain_network.py, with drawing.py), and the merge of extracted fingers and units |
 | rtl/ | sequencer.sv |
-| benches/ | ngspice benches, one a row group, the shared harness, the measurement script and the crossed-corner configuration |
+| model/ | The real-number SystemVerilog model (clutchband_model.sv), its testbench and its runner |
+| flow/ | The OpenROAD flow on the sequencer: configuration, constraints and the script that prints its figures |
+| benches/ | ngspice benches, one a row group, the shared harness, the measurement script, the model bench and its block decks (benches/model/), the gain bench with the model, the sequencer's self-checking bench and the crossed-corner configuration |
 | signoff/ | The sign-off configurations (clutchband of kind models, ota and gain_network of kind analog), the locked limits and the pending list |
-| tests/ | Unit tests of the measurement code, the netlist rules and the extraction merge, the sequencer testbench, planted faults |
-| doc/ | Design review, design notes, layout, analysis, crossed corners, and run records in doc/runs/ |
+| tests/ | Unit tests of the measurement code, the model and its bench, the netlist rules and the extraction merge, the sequencer's directed testbench and reset test, test cases, planted faults |
+| doc/ | Datasheet, design review, design notes, model, sequencer, layout, analysis, and run records in doc/runs/ |
 
 ## Commands
 
@@ -145,6 +153,16 @@ Two commands do all the set-up on a fresh machine:
 - `make test` runs the project's own tests, draws and extracts the core, then runs `signoff run`
   whole on every configuration in signoff/, and prints signoff/pending. This is the test command
   that CI runs (`.ci/run`).
+
+The model, the logic and the datasheet:
+
+- `make model`: the OTA and capacitor-ratio runs at tt, ss_cold and ff_hot, the model's parameter
+  file at each corner and the model's figures (corners at codes 1, 4, 8 and 15, Q, the 1 kHz gain
+  and THD), through the model bench (doc/model.rst).
+- `make seq`: the sequencer's reset test and self-checking bench around the model, then the stock
+  OpenROAD flow on the sequencer (doc/sequencer.rst). `make flow` runs the flow alone.
+- `make datasheet`: builds doc/datasheet.md and its plots from the recorded sign-off run in
+  doc/runs/signoff/. `make record` copies the last sign-off run (build/signoff/clutchband) there.
 
 Longer runs, each writing its record under doc/runs/:
 
@@ -166,6 +184,8 @@ every figure not yet met and every part not yet built is listed in signoff/pendi
 prints.
 
 The tools used are ngspice 45 (with d_cosim on Icarus Verilog 13 for the sequencer), Icarus
-Verilog, Yosys, KLayout (its Python module draws the layout and runs the kit's DRC deck), Magic
-(extraction and DRC), Netgen (LVS), Python 3 with NumPy and pytest, and the sky130A PDK under
-`$PDK_ROOT`.
+Verilog (also for the model and the sequencer's benches), Yosys, OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME` (the sequencer's flow, platform sky130hd), KLayout (its
+Python module draws the layout and runs the kit's DRC deck), Magic (extraction and DRC), Netgen
+(LVS), Python 3 with NumPy and pytest (and matplotlib for the datasheet's plots), and the sky130A
+PDK under `$PDK_ROOT`.
