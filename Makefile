@@ -72,6 +72,7 @@ flow:
 # record copies the table of the last whole sign-off run into doc/runs/signoff, and datasheet reruns
 # the model bench at tt and writes doc/datasheet.md and its plots from that record.
 datasheet: layout
+	$(PYTHON) -c 'import matplotlib, PIL, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib pillow numpy
 	$(PYTHON) doc/datasheet.py
 
 record:

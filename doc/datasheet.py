@@ -47,6 +47,9 @@ RUN_KEY = "Run"  # PNG text chunk that names the run behind a plot
 
 # Benches that simulate no netlist, and what they do simulate
 LOGIC = {"sequencer": "RTL", "flow": "routed sequencer"}
+# Where such a bench's figure holds: the record files it under tt, but no corner bears on RTL, and
+# the flow times its own slow and fast corners in one run.
+LOGIC_WHERE = {"sequencer": "no corner (RTL)", "flow": "the flow's slow and fast corners"}
 
 RESPONSE_LINE = re.compile(r"^response (hp|lp) (\d+) (\S+) (\S+)$")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -376,8 +379,10 @@ def results(config, simulated):
                 raise DatasheetError(f"the record has values of {row['name']} but no table line")
             worst = min(found, key=lambda item: margin_of(item["value"], low, high))
             netlists = sorted({item["netlist"] for item in found})
-            line.update(worst=f"{number(worst['value'])} at {worst['where']}",
-                        where=where_words([item["where"] for item in found]),
+            bench = row["figure"].split(".")[0]
+            line.update(worst=number(worst["value"]) if bench in LOGIC_WHERE
+                        else f"{number(worst['value'])} at {worst['where']}",
+                        where=LOGIC_WHERE.get(bench) or where_words([item["where"] for item in found]),
                         margin=f"{number(margin_of(worst['value'], low, high), 3)} {unit}".strip(),
                         simulated=", ".join(simulated(row["figure"], netlist) for netlist in netlists))
         lines.append(line)

@@ -277,3 +277,27 @@ Wake-up band in the model
   the band at ready at +8.5 mV with the tt parameters; a 16-clock FAST alone failed at 8.5 mV
   (2.58 mV), and 14 clocks with code 15 through SETTLE failed there too (2.63 mV). The change
   costs 4 clocks (11.6 us) of wake-up.
+
+Wake-up with mismatch, attempt 4
+--------------------------------
+
+- What changed: the resized gain stage with the redrawn leak wiring (above), FAST at 16 clocks with
+  lp_sel at 15 through SETTLE, and a mismatch bench that reads the wake-up from 600 us before its
+  tone, with the final value fitted over the last 350 us as an offset and the leak exponential.
+- Design run, before the change of the bench: the same 8 seeds at tt with the 1.01 ms record read
+  86.3 us in two samples, 139.8 us in one and 296 us in five, with the final value fitted over
+  100 to 300 us. Averaged over whole leak periods, the same records show that the fit was wrong,
+  not the circuit: sample 3 reads -4.51, -5.31, -5.70 and -5.75 mV at 109, 156, 202 and 248 us and
+  the fit put its final value at -8.96 mV. A 620 us record of the same seeds without the tone,
+  fitted over 270 to 620 us, reads 86.3 us (the ready time) in six samples, 110.8 us in sample 8
+  and 238 us in sample 6.
+- What is left. Sample 8 carries the biquad's 40 us tail: 3.88, 2.14 and 1.59 mV at 109, 156 and
+  202 us against a final 1.67 mV. Sample 6 carries that tail and a slow drift of 0.1 mV per leak
+  period, which is a FAST-to-RUN gap of about 2 mV decaying with the 627 us pole. The review of the
+  change (RV28) traces such a gap to the leak switches' own threshold mismatch, which the per-unit
+  matching of the switches does not remove, and proposes PMOS-only switches on the summing-node
+  side. That change to the gain network's schematic and layout was not made or run.
+- Result, CI run of commit e886d8a (8 fixed seeds at tt, extracted core): 86.25 us, the ready
+  time, in six samples, 110.8 us in sample 8 and 249.7 us in sample 6. The row stays unmet after
+  four recorded attempts. The next change would be RV28's PMOS-only leak switches on the summing-node
+  side, with the biquad's reset released with the gain stage's (RV27).

@@ -22,52 +22,58 @@ from power-down in under 100 us, so that the channel can be duty-cycled.
 The OTA and the gain network are drawn and every whole-circuit figure below simulates their
 extracted layouts (Magic, capacitance only, parallel fingers merged); the biquad network, bias and
 clock_gen are schematics with estimated wire loads and MIM bottom plates. The block benches
-(stability, noise) use the extracted OTA. The model is not built yet. Every figure in the table
-is from the "CI run": the whole `.ci/run` on a clean clone of commit 1e6d9b4, 2026-12-21, which
-passed (signoff/pending lists what is open). A range gives the least and greatest value over the
-row's corners or samples.
+(stability, noise) use the extracted OTA. The model's rows come from the real-number model with
+parameters from block runs at the same corner: the extracted OTA and gain network and the
+schematic biquad network (doc/model.rst). Every figure in the table is from the "CI run": the
+whole `.ci/run` on a clean clone of commit e886d8a, 2026-12-21, which passed (signoff/pending lists
+what is open). Its sign-off verdict for clutchband was SIGNOFF OPEN, with wakeup_mismatch the one
+row missed; ota and gain_network were SIGNOFF PASS. A range gives the least and greatest value over
+the row's corners or samples. doc/datasheet.md carries the same record with margins.
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| gain_typical | >= 19.2 and <= 20.2 dB | 19.58 | tt | met | CI run, extracted core |
-| gain | >= 19.2 and <= 20.2 dB | 19.56 to 19.58 | ff_hot, ss_cold, tt | met | CI run, extracted core |
-| wakeup | <= 100 us | 74.68 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
-| phase_margin_gain_stage | >= 60 deg | 89.53 to 89.65 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| gain_typical | >= 19.2 and <= 20.2 dB | 19.66 | tt | met | CI run, extracted core |
+| gain | >= 19.2 and <= 20.2 dB | 19.62 to 19.66 | ff_hot, ss_cold, tt | met | CI run, extracted core |
+| wakeup | <= 100 us | 86.25 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
+| phase_margin_gain_stage | >= 60 deg | 89.53 to 89.66 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_integrator1 | >= 60 deg | 71.61 to 76.36 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_integrator2 | >= 60 deg | 71.45 to 76.03 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_common_mode | >= 60 deg | 71.01 to 72.53 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | bias_startup | <= 20 us | 1.055 to 1.445 | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_current | >= 0.1 uA | 0.3976 to 0.6714 | ff_hot, ss_cold, tt | met | CI run, schematic |
-| active_power | <= 80 uW | 45.67 | tt | met | CI run, extracted core |
-| powerdown_current | <= 200 nA | 11.03 | ff_hot | met | CI run, extracted core |
-| noise | <= 50 uV | 28.02 (estimate) | tt | met | CI run, extracted OTA |
-| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.50 to 19.53 | 8 samples at tt | met | CI run, extracted core |
-| wakeup_mismatch | <= 100 us | 74.68 to 296.0: 74.68, 76.1 and 84.8 in three samples; 134.0, 157.1 and 296.0 (three) in five | 8 samples at tt | unmet | CI run, extracted core |
-| highpass_corner | >= 237.5 and <= 262.5 Hz | not built | | pending | |
-| lowpass_corner | >= 4750 and <= 5250 Hz | not built | | pending | |
-| thd | <= -55 dB (stretch) | not built (HD3 estimate -74.6 dB at ss_cold, doc/analysis.rst) | | pending | |
-| model_agreement | <= 0.3 dB | not built | | pending | |
-| sequencer_bench | <= 0 | not built | | pending | |
+| active_power | <= 80 uW | 45.68 | tt | met | CI run, extracted core |
+| powerdown_current | <= 200 nA | 11.02 | ff_hot | met | CI run, extracted core |
+| noise | <= 50 uV | 27.94 (estimate) | tt | met | CI run, extracted OTA |
+| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.63 to 19.66 | 8 samples at tt | met | CI run, extracted core |
+| wakeup_mismatch | <= 100 us | 86.25 in six samples, 110.8 (sample 8) and 249.7 (sample 6) | 8 samples at tt | unmet | CI run, extracted core |
+| highpass_corner | >= 237.5 and <= 262.5 Hz | 251.7 to 256.6 | ff_hot, ss_cold, tt | met | CI run, model |
+| lowpass_corner | >= 4750 and <= 5250 Hz | 5016.9 to 5055.0 | ff_hot, ss_cold, tt | met | CI run, model |
+| thd (stretch) | <= -55 dB | -59.5 at ff_hot, -72.6 at tt, -76.2 at ss_cold | ff_hot, ss_cold, tt | met | CI run, model |
+| model_agreement | <= 0.3 dB | 0.034 to 0.055 | ff_hot, ss_cold, tt | met | CI run, model against extracted core |
+| sequencer_bench | <= 0 | 0 failed checks | RTL with the model, no corner | met | CI run, Icarus |
 | sequencer_reset | <= 0 | 0 | RTL, no corner | met | CI run, Icarus on the RTL |
-| sequencer_route | <= 0 | not built | | pending | |
-| sequencer_setup | >= 0 ns | not built | | pending | |
-| sequencer_hold | >= 0 ns | not built | | pending | |
+| sequencer_route | <= 0 | 0 | routed sequencer | met | CI run, OpenROAD flow |
+| sequencer_setup | >= 0 ns | 17.33 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
+| sequencer_hold | >= 0 ns | 0.159 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
 
-The duty-cycle wake bench lets en fall inside a leak event under a 1.5 Vpp tone (425 to 433 mV at
+The duty-cycle wake bench lets en fall inside a leak event under a 1.5 Vpp tone (431 to 439 mV at
 the output when it fell) and wakes a second time 20 us later; both wakes settle at the ready time
-at every corner. The gain is fitted over half a cycle of the 1 kHz tone (doc/analysis.rst).
+at every corner (86.25 and 85.4 to 85.5 us). The gain is fitted over half a cycle of the 1 kHz tone
+(doc/analysis.rst). The model's 1 kHz gain is 19.62 dB at tt, 19.67 at ss_cold and 19.61 at
+ff_hot, against the transistors' 19.66, 19.62 and 19.66 dB of the same records. The model's OTA
+parameters in that run were a DC gain of 68.5 to 69.1 dB and a GBW of 4.31 to 4.68 MHz, and the
+extracted Cin/Cf 9.965 to 9.976. The THD is worst at ff_hot, where the OTA's incremental gain in its
+block run falls fastest with the output level (the fitted vsat is 0.87 V there, against 1.27 V at
+tt and 1.50 V at ss_cold, doc/model.rst); the row is a stretch row and is met there with 4.5 dB to
+spare.
 
-The mismatch samples do not settle as one slow exponential. In six of them the output still moves
-by 1.2 to 4.1 mV after ready with a time constant near 40 us, close to the biquad's 45 us, and is
-within a few tenths of a millivolt of its last value by 200 us; in two a slow drift of about
-0.4 mV remains. The bench fits the final value over the 200 us
-before its tone as an offset and the 637 us leak exponential. That fit takes part of the fast tail
-for a slow residue, so three samples read 296 us, the end of the pre-tone record. The same records
-with the final value fitted over the last 150 us before the tone (measure.py wake --span 150e-6)
-read 74.7 us in five samples and 96.4, 102.1 and 119.5 us in three. These are the same CI run's
-records post-processed by hand, not a sign-off figure. Both readings leave the row unmet. The
-analysis and the next attempt are in doc/design_notes.rst.
+The mismatch bench reads the wake-up from a 620 us record before its tone, with the final value
+fitted over the last 350 us as an offset and the 629 us leak exponential. In six samples the output
+is in the band at ready. Sample 8 carries the biquad's 40 us tail and leaves the band at 110.8 us;
+sample 6 carries that tail and a slow FAST-to-RUN gap of about 2 mV that decays with the leak pole,
+and leaves it at 249.7 us. The analysis and the four recorded attempts are in doc/design_notes.rst;
+the row stays unmet.
 
 The drawn blocks have their own configurations, each with one row on the block alone, zero DRC
 errors in the kit's KLayout deck and Magic's full rules, and an LVS match (doc/layout.rst):
@@ -82,7 +88,7 @@ Planted faults, each a patch that the sign-off run applies to a copy of the proj
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/startup_enable_inverted.patch | bias start-up enable on the wrong polarity | bias_current |
-| tests/faults/biquad_extra_unit.patch | bit 3 of the biquad's A array with 9 units a side, which moves the model's low-pass corner by about 6% | lowpass_corner, through the model bench |
+| tests/faults/biquad_extra_unit.patch | bit 3 of the biquad's A array with 9 units a side, which moves the model's low-pass corner by about 12% (5648 to 5688 Hz in the CI run) | lowpass_corner, through the model bench |
 | tests/faults/ota_layout_missing_unit.patch | one CMFB sense unit missing from the OTA layout | LVS of ota |
 | tests/faults/gain_network_layout_floating_top.patch | one leak unit's top plate left unconnected in the layout | LVS of gain_network |
 | tests/faults/ready_one_state_early.patch | ready raised on entry to SETTLE | sequencer_bench |
@@ -102,16 +108,23 @@ Design-review runs, on the schematic unless the row says otherwise:
 
 
 The swing and avdd-ramp runs date from before the leak counter moved into the sequencer and were
-not rerun. make crossed reran the ratios at the sign-off corners, with the same figures.
+not rerun. The ratio, swing, avdd-ramp, gain-stage and crossed-corner records also predate the
+resize of Cin and Cf to 1100 and 110 units and the redrawn leak wiring, and were not rerun since;
+the model bench prints the drawn network's ratios at each sign-off corner in every CI run
+(Cin/Cf 9.965 to 9.976, Cl/Cf at code 8 0.0759 to 0.0773).
 
-Run times. The CI run took 48.2 minutes on 8 cores (2892 s from clone to the printed pending
-list), under the 75-minute bound and over the 30-minute aim. The whole-circuit transients run
-without device bypass, with the damped trapezoidal rule and with the extracted core, all fourteen at
-once on the 8 cores. In that run each gain record (0.84 ms) took 37 to 40 minutes of wall time,
-each duty-cycle wake record (0.68 ms) 31 to 33 minutes and each mismatch sample (1.01 ms) 45 to 46
-minutes; the spec check took 2824 s in all. The block benches take seconds, and make layout about
-10 seconds. Before the records were shortened and clock_gen lost its 292 latch and counter
-transistors, the CI run of commit 9a4ab8b took 84 minutes.
+Run times. The CI run took 64.2 minutes on 8 cores (3852 s from clone to the printed pending
+list), under the 75-minute bound and over the 30-minute aim (signoff/pending). The whole-circuit
+transients run without device bypass, with the damped trapezoidal rule and with the extracted core,
+all fourteen at once on the 8 cores, and set the time. In that run each gain record (0.84 ms, with
+the block runs and the model that follow it) took 41 to 43 minutes of wall time, each duty-cycle
+wake record (0.68 ms) 34 to 37 minutes and each mismatch sample (1.31 ms) 57 to 59 minutes; the
+spec check took 3552 s in all. In the same run the model bench took 3.4 to 5.1 minutes a corner,
+the OpenROAD flow 7.4 minutes, the sequencer's benches 19 s and the planted faults 147 s. The
+other block benches take seconds, and make layout about 20 seconds. The CI run of commit 1e6d9b4,
+with a 1.01 ms mismatch record and no model or flow, took 48.2 minutes; before the records were
+shortened and clock_gen lost its 292 latch and counter transistors, the CI run of commit 9a4ab8b
+took 84 minutes.
 
 The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
 no periodic noise analysis: the gain stage in its hold state (23.55 uVrms), the kT/C and summing
