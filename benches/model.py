@@ -135,6 +135,7 @@ def block_parameters(work):
     path.write_text(json.dumps(params, indent=2) + "\n")
     shown = {"ota_dc_gain_db": ota["ota_dc_gain_db"], "ota_gbw_hz": ota["ota_gbw_hz"],
              "ota_vsat_v": ota["ota_vsat_v"], "ota_input_ff": ota["ota_input_ff"],
+             "ota_reference_ua": need(ota, "ota_reference_ua", "OTA"),
              "cin_over_cf": network["cin_over_cf"], "cl_over_cf_code8": network["cl_over_cf_code8"],
              "cpt_over_cl_code8": network["cpt_over_cl_code8"], "g_over_b_code8": biquad["g_over_b_code8"],
              "a_over_b_code8": biquad["a_over_b_code8"], "c_over_d_code8": biquad["c_over_d_code8"],

@@ -26,13 +26,20 @@ vhigh high 0 {vdd}
 btemp celsius 0 v = temper
 rtemp celsius 0 1meg
 
+* BIAS
+* The bias block gives both OTAs their reference currents, as in the macro, so its mirrors' noise
+* reaches the OTAs' tails as it does there. Its start-up is static, so the operating point finds
+* the non-zero state. The third output feeds a diode like an OTA's reference.
+vpd pd 0 0
+xbias pd ib1 ib2 spare bias_ok avdd 0 bias
+xspare spare spare avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ stands in for an OTA's reference diode on the unused output
+
 * GAIN STAGE, HOLD STATE
 * The 1 Gohm paths give the floating summing and CMFB nodes their operating point; see the
 * stability bench. The CMFB path is common mode only, so it adds nothing differential.
 vdiff diff 0 dc 0 ac 1
 einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
-ib1 ib1 0 0.5u
 xa1 s1p s1n o1p o1n vcm ib1 high 0 0 high 0 avdd 0 ota
 xcin1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
 xcin1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
@@ -49,7 +56,6 @@ rcm1 cm1 xa1.cmfb 1g
 
 * INTEGRATOR 1, TRANSFER PHASE
 * G and A (8 Cu each per side) hang on the summing node with their left plates at vcm.
-ib2 ib2 0 0.5u
 vdummy vcm2 vcm dc 0 ac 0
 xa2 s2p s2n o2p o2n vcm ib2 0 high high 0 0 avdd 0 ota
 xb2p s2p o2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=124 m=124
@@ -73,6 +79,10 @@ vunit_sense unit_sense 0 0
 .control
 set num_threads=1
 op
+if v(bias_ok) < 0.8
+  echo "Error: the bias block is off at the operating point"
+  quit 1
+end
 let kt = 1.380649e-23 * (v(celsius) + 273.15)
 ac lin 1 1meg 1meg
 let cu = mag(i(vunit_sense)) / (2 * pi * 1e6)

@@ -16,8 +16,17 @@ vhigh high 0 {vdd}
 * copy of the switched-capacitor CMFB through 1 Gohm; both are negligible above
 * a few kHz, far below every crossover.
 
+* BIAS
+* Two copies of the bias block give the five OTAs their reference currents, so each OTA runs at
+* the corner's own current (0.40 uA at ss_cold to 0.67 uA at ff_hot) as in the whole circuit.
+* Each output mirror loads an OTA's reference diode, as in the macro; the start-up is static, so
+* the operating point finds the non-zero state.
+vpd pd 0 0
+xbiasa pd ibg1 ibg2 ibi1 bias_oka avdd 0 bias
+xbiasb pd ibi2 ibi3 spare bias_okb avdd 0 bias
+xspare spare spare avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2 $ stands in for an OTA's reference diode on the unused output
+
 * GAIN STAGE, P1 FROZEN
-ibg1 ibg1 0 0.5u
 xg1 sg1p sg1n og1p og1n vcm ibg1 high 0 0 high 0 avdd 0 ota
 vtg1p ng1p og1p dc 0 ac 1
 vtg1n ng1n og1n dc 0 ac 1 180
@@ -40,7 +49,6 @@ rcmg1 cmg1 xg1.cmfb 1g
 ckg1 xg1.cmfb 0 1e-21
 
 * GAIN STAGE, P2 FROZEN
-ibg2 ibg2 0 0.5u
 xg2 sg2p sg2n og2p og2n vcm ibg2 0 high high 0 0 avdd 0 ota
 vtg2p ng2p og2p dc 0 ac 1
 vtg2n ng2n og2n dc 0 ac 1 180
@@ -63,7 +71,6 @@ rcmg2 cmg2 xg2.cmfb 1g
 ckg2 xg2.cmfb 0 1e-21
 
 * INTEGRATOR 1, P1 FROZEN
-ibi1 ibi1 0 0.5u
 xi1 si1p si1n oi1p oi1n vcm ibi1 high 0 0 high 0 avdd 0 ota
 vti1p ni1p oi1p dc 0 ac 1
 vti1n ni1n oi1n dc 0 ac 1 180
@@ -90,7 +97,6 @@ rcmi1 cmi1 xi1.cmfb 1g
 cki1 xi1.cmfb 0 1e-21
 
 * INTEGRATOR 2, P2 FROZEN, SAR IDLE
-ibi2 ibi2 0 0.5u
 xi2 si2p si2n oi2p oi2n vcm ibi2 0 high high 0 0 avdd 0 ota
 vti2p ni2p oi2p dc 0 ac 1
 vti2n ni2n oi2n dc 0 ac 1 180
@@ -117,7 +123,6 @@ rcmi2 cmi2 xi2.cmfb 1g
 cki2 xi2.cmfb 0 1e-21
 
 * INTEGRATOR 2, P2 FROZEN, SAR TRACKING
-ibi3 ibi3 0 0.5u
 xi3 si3p si3n oi3p oi3n vcm ibi3 0 high high 0 0 avdd 0 ota
 vti3p ni3p oi3p dc 0 ac 1
 vti3n ni3n oi3n dc 0 ac 1 180
@@ -147,6 +152,13 @@ cki3 xi3.cmfb 0 1e-21
 
 .control
 set num_threads=1
+
+* BIAS CHECK
+op
+if v(bias_oka) < 0.8 | v(bias_okb) < 0.8
+  echo "Error: a bias block is off at the operating point"
+  quit 1
+end
 
 * DIFFERENTIAL VOLTAGE AND CURRENT INJECTION
 ac dec 40 1k 1g

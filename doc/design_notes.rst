@@ -301,3 +301,20 @@ Wake-up with mismatch, attempt 4
   time, in six samples, 110.8 us in sample 8 and 249.7 us in sample 6. The row stays unmet after
   four recorded attempts. The next change would be RV28's PMOS-only leak switches on the summing-node
   side, with the biquad's reset released with the gain stage's (RV27).
+
+OTA figures at a fixed reference current
+----------------------------------------
+
+- Failure: the stability, noise and model OTA benches fed each OTA a 0.5 uA ideal reference
+  instead of the bias block's current, which is 0.40 uA at ss_cold and 0.68 uA at ff_hot. The
+  phase margins and the model's GBW and output swing at those corners were therefore those of the
+  tt current.
+- Cause: the benches predate the bias block and kept its design value.
+- Fix: the stability and noise benches take their references from copies of the bias block and
+  fail if bias_ok is low at the operating point. The model's OTA deck reads the bias block's output
+  current into a reference diode at its first operating point and sets the OTA copies' sources to
+  it; a first cut that wired the bias block to the OTAs directly left the beta multiplier in other
+  states at points of the DC sweeps at ss_cold and ff_hot (vsat read 0.03 V), so the sweeps no
+  longer depend on its state. Design runs of the new benches: phase margins 72.0 to 89.7 deg,
+  noise 27.89 uV at tt, model OTA GBW 3.87 MHz at ss_cold to 5.69 MHz at ff_hot and THD -66.1 dB at
+  worst (ff_hot), against 4.31 to 4.68 MHz and -59.5 dB before.

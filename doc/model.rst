@@ -202,7 +202,7 @@ Model bench
 -----------
 
 The model bench (``benches/model.py``, bench ``model`` of signoff/clutchband.toml) lists ota,
-gain_network and biquad_network as its cells, so signoff hands it the corner's header and the
+gain_network, biquad_network and bias as its cells, so signoff hands it the corner's header and the
 configured netlists: the extracted OTA and gain network and the biquad network's schematic. It runs
 three decks of ``benches/model/`` through them, writes ``params.json`` in its run folder and runs the
 model on it. Nothing is shared between corners or benches.
@@ -214,11 +214,15 @@ model on it. Nothing is shared between corners or benches.
      - What it measures
      - Parameters
    * - ota.sp
-     - Open-loop gain at 1 Hz and unity-gain frequency into 1.5 pF a side, with the loop closed at
-       DC by 1e12 H. The incremental loop gain of a gain-of-10 stage of resistors at nine output
+     - The bias block's reference current at the corner, from its output into a diode like an
+       OTA's reference (the run fails if bias_ok is low there); the three OTA copies take that
+       current from sources set to it, because the sweeps re-solve the operating point at every
+       point. Open-loop gain at 1 Hz and unity-gain frequency into 1.5 pF a side, with the loop
+       closed at DC by 1e12 H. The incremental loop gain of a gain-of-10 stage of resistors at nine output
        levels from -0.8 to +0.8 V, fitted as ``gain(v) = gain(0) (1 - (v/vsat)^2)`` over the levels
        of 0.3 V and more. The input capacitance of one side at 10 kHz with the outputs held.
-     - dc_gain_db, gbw_hz, vsat_v, and the OTA's share of each summing-node parasitic
+     - dc_gain_db, gbw_hz, vsat_v, and the OTA's share of each summing-node parasitic (and
+       ota_reference_ua, printed only)
    * - gain_network.sp
      - Cin/Cf with an ideal amplifier of gain 1e6, then Cin/(Cf + Cl) with the leak phase held
        connected at every hp code, which gives Cl/Cf. A second copy with its p-side summing node

@@ -99,7 +99,9 @@ Self-checking bench
 unknown outputs after en has been low once) and then ``benches/sequencer_bench.sv`` twice under
 Icarus Verilog, around the real-number model. The two runs differ in A1's offset (+6 mV and
 -4 mV, about two sigma of the offset that the gain stage's mismatch runs show). The model's other
-parameters are those of the block runs at tt, typed into tests/cases/sequencer_model_*.json. The
+parameters are those of the block runs at tt of commit e886d8a, typed into
+tests/cases/sequencer_model_*.json; those runs held the OTA at a 0.5 uA reference, 2% below the
+bias block's current at tt, so the OTA figures there are 2% low in GBW and within 1% otherwise. The
 bench prints one line per failed check and the script prints their sum as ``failures``.
 
 The bench drives the sequencer from a seeded stimulus and checks it against its own copy of the
@@ -156,7 +158,8 @@ OpenROAD flow
 -------------
 
 ``flow/run.sh`` runs the stock OpenROAD flow scripts on the sequencer (platform sky130hd,
-``flow/config.mk``), with every output in build/flow, and ``flow/figures.py`` prints
+``flow/config.mk``), with every output in the run's own folder (flow/ under the sign-off run's
+folder, or build/flow for ``make flow``), and ``flow/figures.py`` prints
 route_violations, setup_slack_ns and hold_slack_ns from the routed design. Both corners are timed
 in one run (CORNERS = slow fast, with the kit's ss_n40C_1v60 and ff_n40C_1v95 libraries) and the SDC
 sets derates of 0.95 early and 1.05 late. The flow's own LVS step is not run, because it fails as

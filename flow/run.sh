@@ -2,7 +2,9 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+# Each run has its own folder: the sign-off run's, or build/flow for make flow.
+work=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
+work=${work:-$root/build/flow}
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the PDK}"
 
@@ -18,7 +20,7 @@ cd "$work"
 if ! make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
-  echo "run.sh: the flow failed (build/flow/flow.log)" >&2
+  echo "run.sh: the flow failed ($work/flow.log)" >&2
   exit 1
 fi
 echo "run.sh: flow finished in $((SECONDS - start)) s" >&2
