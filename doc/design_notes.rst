@@ -297,8 +297,8 @@ Wake-up with mismatch, attempt 4
   change (RV28) traces such a gap to the leak switches' own threshold mismatch, which the per-unit
   matching of the switches does not remove, and proposes PMOS-only switches on the summing-node
   side. That change to the gain network's schematic and layout was not made or run.
-- Result, CI run of commit e886d8a (8 fixed seeds at tt, extracted core): 86.25 us, the ready
-  time, in six samples, 110.8 us in sample 8 and 249.7 us in sample 6. The row stays unmet after
+- Result, CI runs of commits e886d8a and 6a69cb8 (8 fixed seeds at tt, extracted core), alike:
+  86.25 us, the ready time, in six samples, 110.8 us in sample 8 and 249.7 us in sample 6. The row stays unmet after
   four recorded attempts. The next change would be RV28's PMOS-only leak switches on the summing-node
   side, with the biquad's reset released with the gain stage's (RV27).
 
@@ -315,6 +315,6 @@ OTA figures at a fixed reference current
   current into a reference diode at its first operating point and sets the OTA copies' sources to
   it; a first cut that wired the bias block to the OTAs directly left the beta multiplier in other
   states at points of the DC sweeps at ss_cold and ff_hot (vsat read 0.03 V), so the sweeps no
-  longer depend on its state. Design runs of the new benches: phase margins 72.0 to 89.7 deg,
-  noise 27.89 uV at tt, model OTA GBW 3.87 MHz at ss_cold to 5.69 MHz at ff_hot and THD -66.1 dB at
-  worst (ff_hot), against 4.31 to 4.68 MHz and -59.5 dB before.
+  longer depend on its state. CI run of commit 6a69cb8: phase margins 70.98 to 89.65 deg (71.01
+  to 89.66 before), noise 27.89 uV at tt (27.94), model OTA GBW 3.87 MHz at ss_cold to 5.69 MHz at
+  ff_hot (4.31 to 4.68 MHz) and THD -66.1 dB at worst, at ff_hot (-59.5 dB).

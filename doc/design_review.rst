@@ -40,7 +40,7 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
        1.35 dB of peaking.
      - moderate
      - Four arrays per side (G, A, C, F), all switched by lp_sel.
-     - The model's f_lp at codes 1, 4, 8 and 15, model bench in the CI run of commit e886d8a at tt:
+     - The model's f_lp at codes 1, 4, 8 and 15, model bench in the CI runs of commits e886d8a and 6a69cb8 at tt:
        627, 2508, 5019 and 9417 Hz, Q 0.70 at code 1 to 0.66 at code 15. Row lowpass_corner at
        code 8: 5017 to 5055 Hz over the corners. Met.
    * - DR4
@@ -297,7 +297,8 @@ already built, the status says so.
        430 transistors with the counter and its latches.
      - The CI run's time. CI run of commit 1e6d9b4: 48.2 minutes on 8 cores. CI run of commit
        e886d8a, with the mismatch record grown to 1.31 ms and the model bench and flow added: 64.2
-       minutes, under the 75-minute bound and over the 30-minute aim (README, signoff/pending).
+       minutes. CI run of commit 6a69cb8: 57.9 minutes, under the 75-minute bound and over the
+       30-minute aim (README, signoff/pending).
 
 Review of the latch-free clock generator
 ----------------------------------------
@@ -331,19 +332,19 @@ worked these cases through by hand.
        on every unit whatever the code. lp_sel stays on the falling edge: the biquad uses both
        phases, and its own 45 us settling removes a step there.
      - tests/sequencer_tb.sv checks that hp_sel moves only at rising edges and lp_sel only at
-       falling ones: pass. Mismatch wake-up, CI run of commit 1e6d9b4: unmet (RV15), for reasons that the stage bench traces to A1's offset (RV1); CI run of commit e886d8a: unmet (RV27, RV28).
+       falling ones: pass. Mismatch wake-up, CI run of commit 1e6d9b4: unmet (RV15), for reasons that the stage bench traces to A1's offset (RV1); CI runs of commits e886d8a and 6a69cb8: unmet (RV27, RV28).
    * - RV19
      - rst_hp is the OR of a falling-edge flop and its rising-edge copy; a decode in place of a flop
        would let a static hazard pulse the reset in RUN.
      - minor
      - Both inputs of each OR are flops in rtl/sequencer.sv.
      - Read in the RTL. The OpenROAD flow synthesises and routes the sequencer (row sequencer_route,
-       0 violations in the CI run of commit e886d8a); the gates of its netlist were not read.
+       0 violations in the CI runs of commits e886d8a and 6a69cb8); the gates of its netlist were not read.
    * - RV20
      - The gain stage's reset is released at the rising edge, ahead of p1, as before.
      - none
      - None.
-     - Wake bench at every corner. Row wakeup, CI run of commit 1e6d9b4: 74.68 us at tt, ss_cold and ff_hot, both wakes. CI run of commit e886d8a, with FAST at 16 clocks: 86.25 us, both wakes at the ready time. Met.
+     - Wake bench at every corner. Row wakeup, CI run of commit 1e6d9b4: 74.68 us at tt, ss_cold and ff_hot, both wakes. CI runs of commits e886d8a and 6a69cb8, with FAST at 16 clocks: 86.25 us, both wakes at the ready time. Met.
    * - RV21
      - en low must clear the leak requests, the counter and the code outputs, or a clock stopped
        after en falls leaves lk1 or lk2 on in power-down, and the reset test sees unknown outputs.
@@ -363,7 +364,7 @@ worked these cases through by hand.
      - The flow's constraints must put an output budget of 20 ns on each output, referred to its
        launching edge.
      - flow/constraint.sdc sets a 20 ns output budget from the launching edge on every output.
-       Rows sequencer_setup and sequencer_hold, CI run of commit e886d8a: 17.33 ns and 0.159 ns
+       Rows sequencer_setup and sequencer_hold, CI runs of commits e886d8a and 6a69cb8: 17.33 ns and 0.159 ns
        over the flow's slow and fast corners with a 5% derate. Met.
    * - RV24
      - bias_ok without a synchroniser could leave an illegal state.
@@ -415,7 +416,7 @@ bench was run in this review.
        rst_hp with rst_lp two clocks into RESET, and a larger input pair for A2 and A3. Neither
        was run.
      - Sequencer bench around the model, with A1 offsets of +6 and -4 mV: ready never before the
-       band, pass. Row wakeup_mismatch, CI run of commit e886d8a: in the band at ready (86.25 us) in
+       band, pass. Row wakeup_mismatch, CI runs of commits e886d8a and 6a69cb8: in the band at ready (86.25 us) in
        six samples; sample 8 leaves it at 110.8 us with the biquad's tail. Open, unmet.
    * - RV28
      - Each leak unit's switches inject charge with their own threshold mismatch, so FAST (code 15)
@@ -425,7 +426,7 @@ bench was run in this review.
      - Not taken: PMOS-only switches on the summing-node side would cut the spread by about 2.4,
        but they change the gain network's schematic and layout. The wake-up row is specified at
        code 8, the nominal code of the specification.
-     - Row wakeup_mismatch, CI run of commit e886d8a: sample 6 at 249.7 us, with a gap of about
+     - Row wakeup_mismatch, CI runs of commits e886d8a and 6a69cb8: sample 6 at 249.7 us, with a gap of about
        2 mV that decays with the leak pole. Open, unmet (signoff/pending).
    * - RV29
      - A final value fitted over 100 to 300 us absorbs most of a gap that decays with the 629 us
@@ -435,7 +436,7 @@ bench was run in this review.
        and tests/test_measure.py holds a slow residue that must be extrapolated, not taken as
        final. Taken: the bench now reads the wake-up from a 620 us record before its tone and
        fits the final value over its last 350 us.
-     - tests/test_measure.py: pass. Row wakeup_mismatch, CI run of commit e886d8a: 86.25 us in
+     - tests/test_measure.py: pass. Row wakeup_mismatch, CI runs of commits e886d8a and 6a69cb8: 86.25 us in
        six samples, 110.8 and 249.7 us in two; the design run of the same seeds with a 620 us record
        and no tone read 86.3, 110.8 and 238 us. Met as a measurement; the row stays unmet.
    * - RV30

@@ -25,7 +25,7 @@ clock_gen are schematics with estimated wire loads and MIM bottom plates. The bl
 (stability, noise) use the extracted OTA. The model's rows come from the real-number model with
 parameters from block runs at the same corner: the extracted OTA and gain network and the
 schematic biquad network (doc/model.rst). Every figure in the table is from the "CI run": the
-whole `.ci/run` on a clean clone of commit e886d8a, 2026-12-21, which passed (signoff/pending lists
+whole `.ci/run` on a clean clone of commit 6a69cb8, 2026-12-21, which passed (signoff/pending lists
 what is open). Its sign-off verdict for clutchband was SIGNOFF OPEN, with wakeup_mismatch the one
 row missed; ota and gain_network were SIGNOFF PASS. A range gives the least and greatest value over
 the row's corners or samples. doc/datasheet.md carries the same record with margins.
@@ -35,22 +35,22 @@ the row's corners or samples. doc/datasheet.md carries the same record with marg
 | gain_typical | >= 19.2 and <= 20.2 dB | 19.66 | tt | met | CI run, extracted core |
 | gain | >= 19.2 and <= 20.2 dB | 19.62 to 19.66 | ff_hot, ss_cold, tt | met | CI run, extracted core |
 | wakeup | <= 100 us | 86.25 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
-| phase_margin_gain_stage | >= 60 deg | 89.53 to 89.66 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_integrator1 | >= 60 deg | 71.61 to 76.36 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_integrator2 | >= 60 deg | 71.45 to 76.03 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_common_mode | >= 60 deg | 71.01 to 72.53 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_gain_stage | >= 60 deg | 89.54 to 89.65 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_integrator1 | >= 60 deg | 72.17 to 76.48 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_integrator2 | >= 60 deg | 72.01 to 76.14 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_common_mode | >= 60 deg | 70.98 to 72.40 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | bias_startup | <= 20 us | 1.055 to 1.445 | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_current | >= 0.1 uA | 0.3976 to 0.6714 | ff_hot, ss_cold, tt | met | CI run, schematic |
 | active_power | <= 80 uW | 45.68 | tt | met | CI run, extracted core |
 | powerdown_current | <= 200 nA | 11.02 | ff_hot | met | CI run, extracted core |
-| noise | <= 50 uV | 27.94 (estimate) | tt | met | CI run, extracted OTA |
+| noise | <= 50 uV | 27.89 (estimate) | tt | met | CI run, extracted OTA |
 | gain_mismatch | >= 19.2 and <= 20.2 dB | 19.63 to 19.66 | 8 samples at tt | met | CI run, extracted core |
 | wakeup_mismatch | <= 100 us | 86.25 in six samples, 110.8 (sample 8) and 249.7 (sample 6) | 8 samples at tt | unmet | CI run, extracted core |
-| highpass_corner | >= 237.5 and <= 262.5 Hz | 251.7 to 256.6 | ff_hot, ss_cold, tt | met | CI run, model |
-| lowpass_corner | >= 4750 and <= 5250 Hz | 5016.9 to 5055.0 | ff_hot, ss_cold, tt | met | CI run, model |
-| thd (stretch) | <= -55 dB | -59.5 at ff_hot, -72.6 at tt, -76.2 at ss_cold | ff_hot, ss_cold, tt | met | CI run, model |
-| model_agreement | <= 0.3 dB | 0.034 to 0.055 | ff_hot, ss_cold, tt | met | CI run, model against extracted core |
+| highpass_corner | >= 237.5 and <= 262.5 Hz | 252.0 to 256.3 | ff_hot, ss_cold, tt | met | CI run, model |
+| lowpass_corner | >= 4750 and <= 5250 Hz | 5017.0 to 5054.9 | ff_hot, ss_cold, tt | met | CI run, model |
+| thd (stretch) | <= -55 dB | -66.1 at ff_hot, -72.8 at tt, -79.2 at ss_cold | ff_hot, ss_cold, tt | met | CI run, model |
+| model_agreement | <= 0.3 dB | 0.034 to 0.053 | ff_hot, ss_cold, tt | met | CI run, model against extracted core |
 | sequencer_bench | <= 0 | 0 failed checks | RTL with the model, no corner | met | CI run, Icarus |
 | sequencer_reset | <= 0 | 0 | RTL, no corner | met | CI run, Icarus on the RTL |
 | sequencer_route | <= 0 | 0 | routed sequencer | met | CI run, OpenROAD flow |
@@ -62,10 +62,11 @@ the output when it fell) and wakes a second time 20 us later; both wakes settle 
 at every corner (86.25 and 85.4 to 85.5 us). The gain is fitted over half a cycle of the 1 kHz tone
 (doc/analysis.rst). The model's 1 kHz gain is 19.62 dB at tt, 19.67 at ss_cold and 19.61 at
 ff_hot, against the transistors' 19.66, 19.62 and 19.66 dB of the same records. The model's OTA
-parameters in that run were a DC gain of 68.5 to 69.1 dB and a GBW of 4.31 to 4.68 MHz, and the
-extracted Cin/Cf 9.965 to 9.976. The THD is worst at ff_hot, where the OTA's incremental gain in its
-block run falls fastest with the output level (the fitted vsat is 0.87 V there, against 1.27 V at
-tt and 1.50 V at ss_cold, doc/model.rst); the row is a stretch row and is met there with 4.5 dB to
+runs at the bias block's current of each corner (0.40 uA at ss_cold, 0.51 at tt, 0.68 at ff_hot);
+in that run its DC gain was 68.3 to 69.3 dB and its GBW 3.87 to 5.69 MHz, and the extracted Cin/Cf
+9.965 to 9.976. The THD is worst at ff_hot, where the OTA's incremental gain in its
+block run falls fastest with the output level (the fitted vsat is 1.01 V there, against 1.28 V at
+tt and 1.74 V at ss_cold, doc/model.rst); the row is a stretch row and is met there with 11.1 dB to
 spare.
 
 The mismatch bench reads the wake-up from a 620 us record before its tone, with the final value
@@ -101,7 +102,7 @@ Design-review runs, on the schematic unless the row says otherwise:
 | Capacitor ratios (DR1) | Cin/Cf = 10, Cl/Cf = 0.075472, G/B = A/B = 0.064516, C/D = F/D = 0.12903 at every corner; unit 9.245, 11.239, 7.517 fF | tt, ss_cold, ff_hot | review, doc/runs/ratios.txt |
 | A2 swing at 1.68 Vpp output (DR2) | A2 peak 0.428 V per side, output 0.433 V | ss_cold | review, doc/runs/swing.txt |
 | Wake-up during a 100 us avdd ramp (DR5) | ready at 140.3 us, no output sample outside 2 mV | ss_cold | review, doc/runs/wake_ramp.txt |
-| Noise parts (noise bench) | gain stage 23.5 uVrms, biquad referred to input 12.4 uVrms | tt | sign-off |
+| Noise parts (noise bench) | gain stage 23.4 uVrms, biquad referred to input 12.4 uVrms | tt | CI run, extracted OTA |
 | Gain stage alone, 16 seeds (stage part of make corners) | wake-up at the ready time in 14 seeds, 171.6 and 217.9 us in seeds 6 and 11; FAST to RUN gap -2.60 to +1.79 mV; A1 offset sigma 2.85 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
 | Its worst seed (11) at the other corners | 74.68 us at ss_cold and 79.0 us at ff_hot; gap -1.75 and -2.04 mV | ss_cold, ff_hot | make stage-worst SAMPLES=11, doc/runs/stage_wake_worst.txt, extracted core |
 | Crossed corners: bias, stability, ratios and clock benches | every row met: phase margin at least 69.99 deg (common mode, ff_highrc), non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
@@ -113,23 +114,24 @@ resize of Cin and Cf to 1100 and 110 units and the redrawn leak wiring, and were
 the model bench prints the drawn network's ratios at each sign-off corner in every CI run
 (Cin/Cf 9.965 to 9.976, Cl/Cf at code 8 0.0759 to 0.0773).
 
-Run times. The CI run took 64.2 minutes on 8 cores (3852 s from clone to the printed pending
+Run times. The CI run took 57.9 minutes on 8 cores (3474 s from clone to the printed pending
 list), under the 75-minute bound and over the 30-minute aim (signoff/pending). The whole-circuit
 transients run without device bypass, with the damped trapezoidal rule and with the extracted core,
-all fourteen at once on the 8 cores, and set the time. In that run each gain record (0.84 ms, with
-the block runs and the model that follow it) took 41 to 43 minutes of wall time, each duty-cycle
-wake record (0.68 ms) 34 to 37 minutes and each mismatch sample (1.31 ms) 57 to 59 minutes; the
-spec check took 3552 s in all. In the same run the model bench took 3.4 to 5.1 minutes a corner,
-the OpenROAD flow 7.4 minutes, the sequencer's benches 19 s and the planted faults 147 s. The
-other block benches take seconds, and make layout about 20 seconds. The CI run of commit 1e6d9b4,
-with a 1.01 ms mismatch record and no model or flow, took 48.2 minutes; before the records were
-shortened and clock_gen lost its 292 latch and counter transistors, the CI run of commit 9a4ab8b
-took 84 minutes.
+all fourteen at once on the 8 cores, and set the time. In that run each gain transient (0.84 ms)
+took 35 to 38 minutes of wall time before its block runs and model, each duty-cycle wake record
+(0.68 ms) 30 to 32 minutes and each mismatch sample (1.31 ms) 51 to 54 minutes; the spec check took
+3222 s in all. In the same run the model bench took 3.4 to 4.5 minutes a corner, the OpenROAD flow
+6.5 minutes, the sequencer's benches 19 s and the planted faults 123 s. The other block benches
+take seconds, and make layout about 20 seconds. The CI run of commit e886d8a, the same design
+with the OTA benches at a fixed 0.5 uA reference, took 64.2 minutes; that of commit 1e6d9b4, with
+a 1.01 ms mismatch record and no model or flow, 48.2 minutes; before the records were shortened
+and clock_gen lost its 292 latch and counter transistors, the CI run of commit 9a4ab8b took 84
+minutes.
 
 The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
-no periodic noise analysis: the gain stage in its hold state (23.55 uVrms), the kT/C and summing
+no periodic noise analysis: the gain stage in its hold state (23.41 uVrms in the CI run), the kT/C and summing
 node of the first integrator (12.37 uVrms), and A1's wideband output noise as the first integrator
-samples it (8.80 uVrms), each referred to the input (doc/analysis.rst).
+samples it (8.76 uVrms), each referred to the input (doc/analysis.rst).
 
 ## Pins
 
