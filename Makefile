@@ -12,7 +12,7 @@ SIM_OUT = build/sim/$@
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all rtl typ corners stage-worst model seq flow datasheet record test unit sequencer signoff pending review layout crossed clean
+.PHONY: all rtl typ corners stage stage-worst hp-corner biquad-wake mismatch-corners code-sweep model seq flow datasheet record test unit sequencer signoff pending review layout crossed cost clean
 
 all: rtl
 
@@ -30,15 +30,20 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv
 # WHOLE CIRCUIT
 typ: rtl layout
 	signoff sim $(CONFIG) gain wake --corner tt --out $(SIM_OUT) | tee build/typ.log
-	@grep -E '^\s*(gain_1k_db|wakeup_us|active_power_uw)\b' build/typ.log || { echo "typ: no figures"; exit 1; }
+	$(PYTHON) benches/sim_figures.py build/typ.log --need gain.gain_1k_db wake.wakeup_us wake.active_power_uw
 
-# The gain stage's mismatch run: the short bench over 16 fixed seeds, recorded with its spread.
+# The whole circuit at one corner, then the gain stage's mismatch run.
 corners: rtl layout
-	mkdir -p doc/runs
 	signoff sim $(CONFIG) gain wake --corner $(corner_name) $(corner_at) --out $(SIM_OUT) | tee build/corners.log
-	{ echo "# Written by make corners: signoff sim stage_wake --samples 16 at $(corner_name) $(corner_at)"; \
-	  signoff sim $(CONFIG) stage_wake --corner $(corner_name) $(corner_at) --samples 16 -j $(JOBS) --out $(SIM_OUT)-stage 2>&1; \
-	  $(PYTHON) benches/spread.py $(SIM_OUT)-stage/spec/stage_wake; } | tee doc/runs/stage_wake_$(corner_name).txt
+	$(MAKE) stage CORNER=$(CORNER) VDD=$(VDD) T=$(T)
+
+# The gain stage's mismatch run alone: the short bench over 16 fixed seeds, recorded with its spread
+# and the fit of the RUN level's step from the reset level against A1's offset.
+stage: rtl layout
+	mkdir -p doc/runs
+	{ echo "# Written by make stage (and make corners): signoff sim $(CONFIG) stage_wake --samples 16 at $(corner_name) $(corner_at)"; \
+	  signoff sim $(CONFIG) stage_wake --corner $(corner_name) $(corner_at) --samples 16 -j $(JOBS) --out build/sim/stage-$(corner_name) 2>&1; \
+	  $(PYTHON) benches/spread.py build/sim/stage-$(corner_name)/spec/stage_wake; } | tee doc/runs/stage_wake_$(corner_name).txt
 
 # The worst seed of the record at tt, rerun at ss_cold and ff_hot. Seeds run in order, so the first
 # SAMPLES seeds are run and the worst is the last of them.
@@ -53,6 +58,42 @@ stage-worst: rtl layout
 	    cat build/sim/stage-worst-$$corner.log; \
 	    echo "## $$corner"; $(PYTHON) benches/spread.py build/sim/stage-worst-$$corner/spec/stage_wake; \
 	  done; } | tee doc/runs/stage_wake_worst.txt
+
+# The biquad's wake-up alone over 16 fixed seeds at tt, recorded with its spread. It simulates the
+# OTA's extraction and does not redraw it, so make layout must have run once.
+biquad-wake: rtl
+	@test -f build/extracted/ota_merged.spice || { echo "biquad-wake: build/extracted/ota_merged.spice is missing (make layout)"; exit 1; }
+	mkdir -p doc/runs
+	{ echo "# Written by make biquad-wake: signoff sim $(CONFIG) biquad_wake --samples 16 at tt"; \
+	  signoff sim $(CONFIG) biquad_wake --corner tt --samples 16 -j $(JOBS) --out $(SIM_OUT) 2>&1; \
+	  $(PYTHON) benches/spread.py $(SIM_OUT)/spec/biquad_wake; } | tee doc/runs/biquad_wake_tt.txt
+
+# The whole circuit's wake-up with mismatch, without the tone of the sign-off bench: 8 seeds at
+# ss_cold and at ff_hot, and 4 seeds at tt with hp_code 1 and 15.
+mismatch-corners: rtl layout
+	mkdir -p doc/runs
+	{ echo "# Written by make mismatch-corners: signoff sim $(CONFIG) wake_mismatch --samples 8 at ss_cold and at ff_hot"; \
+	  signoff sim $(CONFIG) wake_mismatch --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/sim/mismatch-corners 2>&1 \
+	    || echo "make mismatch-corners: the run failed or missed a row (exit status $$?)"; \
+	  for corner in ss_cold ff_hot; do \
+	    echo "## $$corner"; $(PYTHON) benches/spread.py build/sim/mismatch-corners/spec/wake_mismatch --corner $$corner; \
+	  done; } | tee doc/runs/mismatch_wake_corners.txt
+
+code-sweep: rtl layout
+	mkdir -p doc/runs
+	{ echo "# Written by make code-sweep: signoff sim $(CONFIG) wake_mismatch --samples 4 at tt, hp_code 1 and 15"; \
+	  for code in 1 15; do \
+	    signoff sim $(CONFIG) wake_mismatch --corner tt --at hp_code=$$code --samples 4 -j $(JOBS) \
+	      --out build/sim/code-sweep-$$code 2>&1 || echo "make code-sweep: the run at hp_code $$code failed (exit status $$?)"; \
+	    echo "## hp_code $$code"; $(PYTHON) benches/spread.py build/sim/code-sweep-$$code/spec/wake_mismatch; \
+	  done; } | tee doc/runs/code_sweep.txt
+
+# The high-pass corner read on the transistors at the three corners, beside the model's.
+hp-corner: rtl layout
+	mkdir -p doc/runs
+	{ echo "# Written by make hp-corner: signoff sim $(CONFIG) stage_corner model at tt, ss_cold, ff_hot"; \
+	  signoff sim $(CONFIG) stage_corner model --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/sim/hp-corner 2>&1 \
+	    || echo "make hp-corner: the run failed or missed a row (exit status $$?)"; } | tee doc/runs/highpass_corner.txt
 
 # MODEL
 # The OTA and capacitor-ratio runs at each sign-off corner, the parameter file that they give, and
@@ -141,6 +182,15 @@ crossed: layout
 	    || echo "make crossed: the run at the sign-off corners failed or missed a row (exit status $$?)"; \
 	} | tee doc/runs/crossed_corners.txt
 	! grep -q '^make crossed: .* failed or missed' doc/runs/crossed_corners.txt
+
+# SIMULATION COST
+# The first 80 us of the whole-circuit wake at tt, nominal and with mismatch seed 1, under the
+# configuration's transient options and each candidate set of benches/sim_cost.py, two runs at a
+# time. It simulates the OTA's extraction and does not redraw it, so make layout must have run once.
+cost: rtl
+	@test -f build/extracted/ota_merged.spice || { echo "cost: build/extracted/ota_merged.spice is missing (make layout)"; exit 1; }
+	mkdir -p doc/runs
+	$(PYTHON) benches/sim_cost.py $(CONFIG) --out $(SIM_OUT) --record doc/runs/sim_cost.txt -j 2
 
 clean:
 	rm -rf build

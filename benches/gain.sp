@@ -16,7 +16,7 @@ clutchband gain at 1 kHz, whole circuit
 .param t_off = 20u
 .param clock_on = 1
 .param tone_amp = 40m
-.param t_tone = {45.5/345.6k + 0.3u}
+.param t_tone = {31.5/345.6k + 0.3u}
 .param tone_phase = {atan(4)}
 
 .include include/harness.spice
@@ -30,7 +30,7 @@ btone tone 0 v = v(envelope) * {tone_amp} * sin(6.283185307 * 1000 * (time - {t_
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 840u
+tran 200n 800u
 let clk = v(clk)
 let srcp = v(tonep)
 let srcn = v(tonen)

@@ -61,7 +61,7 @@ def transistor_gain(work, vdd):
         raise BenchError(f"ngspice exited with {status.returncode} (see {work / 'run.log'})")
     measure = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "measure.py"), "gain", str(work / "gain.txt"), "--vdd", vdd,
-         "--start", "332e-6", "--cycles", "0.5", "--decay", "0"],
+         "--start", "291.45e-6", "--cycles", "0.5", "--decay", "0"],
         capture_output=True, text=True)
     if measure.returncode != 0:
         raise BenchError(f"measure.py gain failed: {(measure.stdout + measure.stderr).strip()}")

@@ -4,7 +4,7 @@ clutchband gain network: Cin/Cf through the extracted parasitics
 * capacitance to ground drops out and the gain is the ratio of what couples the inputs and the
 * outputs to the summing nodes: the MIM units, the wiring between them and the cross terms of
 * the other side. The reset switches are open and the leak array is idle at code 0, with every
-* unit cleared to vcm.
+* unit held on its output.
 .param gain = 1e6
 
 * SUPPLIES
@@ -14,7 +14,7 @@ vvcm vcm 0 {vdd/2}
 vhigh high 0 {vdd}
 
 * NETWORK, RESET OPEN, LEAK IDLE AT CODE 0
-xdut inp inn sump sumn outp outn vcm vss high vss high vss high vss vss vss vss vss avdd vss gain_network
+xdut inp inn sump sumn outp outn vss high vss high vss vss vss vss vss avdd vss gain_network
 
 * BENCH AMPLIFIER
 * The inductors set the summing nodes to vcm at DC only.

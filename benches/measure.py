@@ -11,6 +11,8 @@ CLOCK_HZ = 345.6e3
 LEAK_CLOCKS = 16
 BAND_V = 2e-3
 SAMPLE_LEAD_S = 20e-9  # the SAR's sample is taken just ahead of the rising clk edge
+BIQUAD_SETTLED_S = 4 * 45e-6  # four of the biquad's slowest time constants at code 8
+CORNER_DISTANCE_V = 5e-3  # least distance from equilibrium that the corner fit reads
 
 
 class MeasureError(Exception):
@@ -330,6 +332,82 @@ def stage(path, fit_after_s, decay_s, clock_level):
     }
 
 
+def biquad_wake(path, span_s, clock_level):
+    """Wake-up of the biquad alone, against the mean output over the last span_s of the record.
+
+    The figure at ready is the converter's first sample from ready on, which still holds the
+    equilibrium at code 15 that the biquad reached before lp_sel returned to the pin code.
+    """
+    columns = read_columns(path, ["time", "clk", "en", "ready", "outp", "outn"])
+    time = columns["time"]
+    instants = sample_instants(time, columns["clk"], clock_level)
+    t_en = first_rise(time, columns["en"], clock_level, "en")
+    t_ready = first_rise(time, columns["ready"], clock_level, "ready")
+    if t_ready <= t_en:
+        raise MeasureError("ready rises before en")
+    window = instants > instants[-1] - span_s
+    if np.count_nonzero(window) < 4:
+        raise MeasureError(f"fewer than four samples in the last {1e6 * span_s:.3g} us")
+    if instants[window][0] < t_ready + BIQUAD_SETTLED_S:
+        raise MeasureError(f"the final value's window starts {1e6 * (instants[window][0] - t_ready):.3g} us after ready, "
+                           f"short of {1e6 * BIQUAD_SETTLED_S:.3g} us")
+    out = samples(time, columns["outp"] - columns["outn"], instants)
+    final = float(np.mean(out[window]))
+    at_ready = out[instants >= t_ready][0]
+    outside = instants[(instants > t_en) & (np.abs(out - final) > BAND_V)]
+    last_outside = outside[-1] if len(outside) else t_en
+    return {
+        "ready_us": 1e6 * (t_ready - t_en),
+        "final_mv": 1e3 * final,
+        "at_ready_mv": 1e3 * (at_ready - final),
+        "band_exit_us": 1e6 * (last_outside - t_en),
+        "wakeup_us": 1e6 * (max(t_ready, last_outside) - t_en),
+    }
+
+
+def leak_corner(path, step_s, clock_level):
+    """High-pass pole of the gain stage from the output's decay over the leak events after an input step.
+
+    The output is read at the last SAR instant before each leak connect, so each reading follows one
+    more event. The equilibrium is the output over the leak period before the step, and the decay
+    per event is fitted to the logarithm of the distance from it.
+    """
+    columns = read_columns(path, ["time", "clk", "leak", "outp", "outn"])
+    time = columns["time"]
+    instants = sample_instants(time, columns["clk"], clock_level)
+    out = samples(time, columns["outp"] - columns["outn"], instants)
+    period = LEAK_CLOCKS / CLOCK_HZ
+    before = (instants > step_s - period) & (instants < step_s)
+    if np.count_nonzero(before) < LEAK_CLOCKS - 1:
+        raise MeasureError("less than a leak period of record before the step")
+    equilibrium = float(np.mean(out[before]))
+    events = rising_edges(time, columns["leak"], clock_level)
+    events = events[events > step_s]
+    readings = []
+    for event in events:
+        ahead = instants[(instants > step_s) & (instants < event)]
+        if len(ahead):
+            readings.append(float(out[instants == ahead[-1]][0]) - equilibrium)
+    if len(readings) < 4:
+        raise MeasureError(f"{len(readings)} leak events after the step, fewer than four")
+    distance = np.array(readings)
+    if np.any(distance * distance[0] <= 0) or np.min(np.abs(distance)) < CORNER_DISTANCE_V:
+        raise MeasureError("the output's distance from its equilibrium changes sign or is too small to fit")
+    events_after = np.arange(len(distance))
+    slope, intercept = np.polyfit(events_after, np.log(np.abs(distance)), 1)
+    decay = math.exp(slope)
+    if not 0 < decay < 1:
+        raise MeasureError(f"the output does not decay after the step (factor {decay:.6g} an event)")
+    fitted = np.exp(intercept + slope * events_after)
+    return {
+        "leak_decay": decay,
+        "f_hp_hz": math.log(1 / decay) * CLOCK_HZ / LEAK_CLOCKS / (2 * math.pi),
+        "step_out_mv": 1e3 * readings[0],
+        "events": len(readings),
+        "fit_error_pct": 100 * float(np.max(np.abs(np.abs(distance) / fitted - 1))),
+    }
+
+
 def power(path, clock_level, vdd, dvdd):
     columns = read_columns(path, ["time", "clk", "ready", "iavdd", "idvdd"])
     time = columns["time"]
@@ -345,7 +423,7 @@ def power(path, clock_level, vdd, dvdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["gain", "wake", "wake_tone", "duty", "stage", "power"])
+    parser.add_argument("what", choices=["gain", "wake", "wake_tone", "duty", "stage", "biquad", "corner", "power"])
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--dvdd", type=float, help="power: dvdd, V (default: --vdd)")
@@ -357,6 +435,8 @@ def main(argv=None):
     parser.add_argument("--span", type=float, default=300e-6, help="wake: end of the record over which the final value is fitted, s")
     parser.add_argument("--fit-after", type=float, default=40e-6, help="stage: delay from ready to the start of the equilibrium fit, s")
     parser.add_argument("--stop", type=float, help="wake: end of the settling record, s")
+    parser.add_argument("--step", type=float, help="corner: time of the input step, s")
+    parser.add_argument("--final-span", type=float, default=40e-6, help="biquad: end of the record averaged for the final value, s")
     args = parser.parse_args(argv)
     level = args.vdd / 2
     try:
@@ -376,6 +456,12 @@ def main(argv=None):
             figures = duty_cycle(args.file, args.tone, args.span, args.decay, level)
         elif args.what == "stage":
             figures = stage(args.file, args.fit_after, args.decay, level)
+        elif args.what == "corner":
+            if args.step is None:
+                raise MeasureError("corner needs --step")
+            figures = leak_corner(args.file, args.step, level)
+        elif args.what == "biquad":
+            figures = biquad_wake(args.file, args.final_span, level)
         else:
             figures = power(args.file, level, args.vdd, args.vdd if args.dvdd is None else args.dvdd)
     except MeasureError as error:

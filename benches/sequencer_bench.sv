@@ -14,7 +14,7 @@ module sequencer_bench;
   // STATES AND COUNTS OF THE RTL
   localparam logic [2:0] OFF = 3'd0, SYNC = 3'd1, BIAS = 3'd2, RESET = 3'd3,
                          FAST = 3'd4, SETTLE = 3'd5, RUN = 3'd6;
-  localparam int RESET_CLOCKS = 6, LP_RESET_CLOCKS = 2, FAST_CLOCKS = 16, SETTLE_CLOCKS = 2;
+  localparam int RESET_CLOCKS = 6, LP_RESET_CLOCKS = 1, FAST_CLOCKS = 12, SETTLE_CLOCKS = 2;
   localparam int LEAK_PERIOD = 16;
   localparam logic [1:0] BIAS_MODEL = 2'd0, BIAS_HIGH = 2'd1, BIAS_LATE = 2'd2;
 

@@ -259,6 +259,8 @@ High-pass corner of the drawn gain network
   adds to the units' top-plate parasitic (0.69 of Cl at tt against 0.58 before).
 - The layout stays DRC clean and matches its schematic (signoff run of signoff/gain_network.toml,
   with its planted fault, which was moved to the new riser code). The block is 44,983 um².
+- That drawing, its vss risers and its bus order were replaced when the leak units moved their
+  clear to the output (leak equilibrium at the reset state, below).
 
 Wake-up band in the model
 -------------------------
@@ -318,3 +320,65 @@ OTA figures at a fixed reference current
   longer depend on its state. CI run of commit 6a69cb8: phase margins 70.98 to 89.65 deg (71.01
   to 89.66 before), noise 27.89 uV at tt (27.94), model OTA GBW 3.87 MHz at ss_cold to 5.69 MHz at
   ff_hot (4.31 to 4.68 MHz) and THD -66.1 dB at worst, at ff_hot (-59.5 dB).
+
+Leak equilibrium at the reset state
+-----------------------------------
+
+- Failure: wake-up with mismatch, unmet after four attempts (above). The 16-seed record of the
+  gain stage alone put the RUN level at 2.1 times A1's offset and the reset level at 1.1 times,
+  so RUN minus reset followed the offset with a slope of 0.99.
+- Cause. Each leak unit cleared both plates to vcm, so one event drew Cl(vs - vo) + Cpt(vs - vcm)
+  from the summing node, and the stage settled where those cancel, at vo = Vos1(1 + Cpt/Cl). Reset
+  leaves vo = Vos1, so every wake-up had a step of Vos1 Cpt/Cl to remove, and FAST at code 15
+  removed it towards a different level than RUN at code 8.
+- Fix. The bottom plate of each unit stays on the output that it leaks to, and the top plate goes
+  to the summing node in the connect phase and back to that output at every other time. An event
+  then draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs, which is the state that reset
+  leaves, at every code and whatever A1's offset. clock_gen's second leak phase became lkh, the
+  hold phase: p2 of a leak event and every clock without one. The leak is written once as the bit
+  slice gain_network_leak and instantiated per bit with its weight. The model takes the same
+  charge equation.
+- Result, gain stage alone, 8 seeds at tt on the drawn network before the final re-centring of
+  Cf (design run, not a record): slope of RUN minus reset on A1's offset -0.037, wake-up at the
+  ready time in every seed. The RUN level still sits up to 1.6 mV from the reset level, because
+  the reset switches leave a step of about -0.6 mV at their release, the same in every seed, and
+  the connect switches' own charge adds a random part. The records of the final design are
+  doc/runs/stage_wake_tt.txt, stage_wake_ss_cold.txt and stage_wake_ff_hot.txt.
+
+High-pass corner with the top plate in the leak
+-----------------------------------------------
+
+- Failure: the model's high-pass corner read 465 Hz at tt on the first drawing of the new leak,
+  and once Cf was scaled to bring tt back to 250 Hz, it spread from 239.7 Hz at ss_cold to 268.2
+  Hz at ff_hot, outside the 5% of the specification (model bench; the transistors agreed within
+  1.4%, make hp-corner).
+- Cause. With the top plate in the leak, every capacitance on it except to the summing node adds
+  to the leak in full: junctions, gate overlap and wiring. Only its MIM part moves with the cap
+  corners (the 2 x 2 um unit from 9.30 fF at tt to 11.01 fF at cap high and 7.50 fF at cap low),
+  while Cf is MIM alone. The first drawing had 1 um transmission gates on both sides (0.46 Cl of
+  junction and overlap in the schematic) and an 11 um riser from each unit to its switches
+  (0.72 Cl in all).
+- Fix, in three steps. The connect switch is one 0.42 um NMOS, since the summing node sits at
+  vcm where an NMOS alone conducts at ss, 1.62 V, and the clear switch a 0.42 um transmission
+  gate, which took the schematic's share to 0.13 Cl. Each unit's switches sit right beside it,
+  with a 1.8 um strap in place of the riser, which took the drawn share to 0.23 Cl at tt and the
+  spread from 1.119 to 1.081 (ff_hot over ss_cold). Cf and Cin grew to 137 and 1370 units (rows of 69 and 68),
+  which centres the corner over the three corners.
+- What is left. The spread of 1.081 leaves the corner about 1% from either limit. The rest is
+  the three switches and about 0.9 fF a unit of wiring to ground, and a further cut needs the
+  PMOS and NMOS rows side by side under the units.
+
+Biquad release
+--------------
+
+- Failure: the biquad's short bench (16 seeds at tt, FAST at 8 clocks, rst_lp released two
+  clocks into RESET) read the output 5.3 mV from its final value at ready in the worst seed and a
+  wake-up of up to 90.6 us, with no step where lp_sel returns to the pin code.
+- Cause. Reset leaves each integrator at its own offset, and the biquad's DC output sits at
+  about twice A2's offset plus its input, so the release is a step of several millivolts (final
+  value sigma 8.1 mV over the 16 seeds). At code 15 it decays with 24 us, and the 39 us between
+  release and ready left up to a fifth of it.
+- Fix. rst_lp is released one clock into RESET and FAST runs 12 clocks, which gives the biquad
+  55 us at code 15 before ready. Ready moves from about 63 us to about 75 us at tt. The biquad's
+  per-unit slices keep the return to the pin code free of a step.
+

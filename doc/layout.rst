@@ -146,7 +146,7 @@ Picture
 Gain network layout
 ===================
 
-The gain network (Cin, Cf, the leak array, its switches and gating, and the reset switches of
+The gain network (Cin, Cf, the leak array with its switches and gating, and the reset switches of
 ``spice/gain_network.spice``) is drawn by ``layout/gain_network.py``, which writes
 ``build/layout/gain_network.gds`` with top cell ``gain_network``. ``make layout`` runs it after the
 OTA and then ``signoff extract signoff/gain_network.toml gain_network``. Both scripts take their
@@ -159,64 +159,121 @@ OTA, and the gating cells are the kit's sky130_fd_sc_hd cells, placed from the k
 Floorplan
 ---------
 
-The block is 181.9 x 247.3 um (44,983 um²). A switch band runs across the middle, with a MIM field
-above and below it:
+The block is 221.6 x 215.1 um (47,670 um²). A switch band runs across the middle, with a MIM
+field above and below it:
 
-- Each field half holds 22 rows of 55 units of 2 x 2 um. A row shares one met3 bottom plate and
-  one met4 strip over its top plates, and the rows are 3.48 um apart, which leaves the 1.2 um
-  between bottom plates that the kit asks for.
+- Each field half holds 22 rows of 2 x 2 um units, 69 (``ROW_UNITS``) a row in the lower half and
+  68 in the upper half. A row shares one met3 bottom plate and one met4 strip over its top plates,
+  and the rows are 3.48 um apart, which leaves the 1.2 um between bottom plates that the kit asks
+  for.
+- Each side has one Cf row and ten Cin rows in either half, so Cf is 69 + 68 = 137 units a side
+  and Cin 1370, exactly ten times Cf. Whole rows would step Cf by two units, and neither step
+  keeps the high-pass corner within its limits at every corner. At 138 units it falls 0.15% below
+  its lower limit at ss_cold, and at 136 units it rises 0.4% above its upper limit at ff_hot.
+- ``UPPER_TRIM`` (1) is the number of units left out of every row of the upper half, and 0 gives
+  whole rows. ``ROW_UNITS`` and ``UPPER_TRIM`` can be changed alone, since the ring and the side
+  buses follow them, but xcfp/xcfn (2 x ``ROW_UNITS`` - ``UPPER_TRIM`` units) and xcinp/xcinn
+  (ten times as many) in the schematic must be changed to match.
+- A trimmed row stays centred on the vertical axis, so its units sit half a column pitch off
+  those of the full rows, and each of its ends is 1.42 um further from the ring, which does not
+  move.
 - P rows take their top plates left on met5 to the sump bus and their bottom plates right on met2,
   to the inp bus (met3) or the outn bus (met2). N rows do the same the other way round, so no
   bus crosses another on its own layer.
-- The band's centre line carries the two leak rows, P below and N above. Outside each leak row
-  sit its ring row of dummies and then the switch slices: one slice for each leak unit, on the
-  same 3.48 um pitch, directly under it.
-- A slice holds the unit's four transmission gates as one NMOS and one PMOS diffusion with four
-  1/0.15 um gates each, in the order outn, bot, leakbottom, clear, vcm, clear, leaktop, top, sump.
-  The two clear gates share one poly contact. The unit's plates drop straight onto its own
-  leaktop and leakbottom risers, and the buses of each bit join its units in the strap channel.
-- Neighbouring leak units alternate the side of their top riser, so a top riser faces a top riser
-  and a bottom riser a bottom one, and a vss riser runs between each unit's own top and bottom
-  risers. The strap buses run, from the band's centre outward, avdd, the four bottom buses, vcm,
-  the four top buses, sum, vss and out, so no bottom riser crosses the summing-node bus. Wiring
-  between a unit's top and bottom nets adds to its leak capacitance whenever the unit is
-  connected, and these three measures cut it at code 8 from 21.5 to about 8.6 fF (design notes,
-  high-pass corner of the drawn gain network).
-- The reset switches sit at the left end of each slice row as two 1 um fingers with a 2 um long
-  middle diffusion.
-- The 27 gating cells and 12 tap cells fill two rows left of the slices, on a shared VGND rail.
+- Each half of the band reads outward as follows: the ntap strip, the PMOS gate channel
+  (clear0b to clear3b and rhpb), the PMOS row, the four top-plate buses, the NMOS row, the NMOS
+  channel (connect0 to connect3, clear0 to clear3, rhp, then out, vss and sum) and the ptap strip.
+  The ntap is tied straight to the avdd track and the ptap to the vss bus.
+- The leak row of each side lies over its PMOS gate channel, 9.34 um from the centre line, with
+  every unit in line with its own switch slice on the same 3.48 um pitch and 1 um from its PMOS
+  row. Its ring row of dummies
+  sits one row pitch further in, and the strip between the two ring rows is empty.
+- Each of the 15 units of a leak row has a met3 bottom plate of its own, and the plates are
+  joined by a 0.4 um met3 neck along the row's inner edge. The plate is the output that the row
+  leaks to (outn for P, outp for N) and reaches the out bus on a met3 riser just left of the
+  slices, above the out column of the leftmost slice. The end dummies of the leak row sit
+  0.72 um further out than the slice pitch to make room for that riser.
+- A slice holds one PMOS diffusion with the clear device (leaktop, clearb, out) and one NMOS
+  diffusion with the connect and clear devices (sum, connect, leaktop, clear, out), all
+  0.42/0.15 um. The two rows turn their source and drain sides to each other, and their gate
+  contacts face their own gate channel. Neighbouring slices are mirrored, so sum columns meet at
+  one slice boundary and out columns at the other.
+- The reset switches sit at the left end of the two rows as two 1 um fingers with a 2 um long
+  middle diffusion. Each of their three columns runs straight from the PMOS across to the NMOS
+  and on to its bus.
+- The 19 gating cells and 9 tap cells fill two rows left of the slices, on a shared VGND rail.
   The gate signals reach both halves of the band on met4 tracks.
 
-Each slice row has an ntap strip to avdd and a ptap strip to vss along its whole length. A vss
-strap runs between neighbouring slices. The ports are labelled on their buses in the top cell,
-and so are leaktopp0 to leaktopp3 and leaktopn0 to leaktopn3. lk1b and lk2b drive nothing in the
-network, so their labels sit on short met2 stubs of their own.
+The ports are labelled on their buses in the top cell, and so are leaktopp0 to leaktopp3 and
+leaktopn0 to leaktopn3 on the top-plate buses. The extraction gives these nets the schematic's
+names, xleakp0_top to xleakp3_top and xleakn0_top to xleakn3_top.
+
+Top-plate net
+-------------
+
+A unit's top plate swings between its output and its summing node at every leak event, so every
+capacitance on it adds to the leak, and only the MIM part of it follows Cf over the corners. The
+switches therefore sit right beside their own unit, and the net is kept short and the same for
+every unit:
+
+- The met4 over a leak unit is 1.4 x 1.4 um, just enough for its via3 array, so the MIM's own
+  capm edge is the only part of the top plate near the bottom plate's rim.
+- The top plate drops on a 0.34 um met4 strap straight from the unit to a via stack just beyond
+  the PMOS row, about 1.8 um of met4 outside the MIM. Beyond the bottom plate's rim nothing on met3 lies under the strap, and
+  the stack's met3 pad sits 1.43 um from the MIM, beyond the 1.34 um that the kit asks for.
+- The stack meets the met1 top column, which starts on the PMOS top contact and crosses the four
+  top-plate buses to the NMOS top contact. Only the column's ends are 0.26 um wide, and it is
+  0.14 um wide in between.
+- Nothing else lies between the two rows. The sum and out columns step sideways to the slice
+  boundary on the inner edge of their row and run outward there, 1.74 um from any top column,
+  and the gate contacts drop to the channels on the far side of each row. The PMOS out column
+  crosses the top-plate buses on its way to the NMOS channel.
+- The top-plate buses are 0.14 um met2 on a 0.8 um pitch, in the order bit 3, bit 0, bit 1,
+  bit 2 from the PMOS row. Bit 3's long bus thus runs beside bit 0's short one rather than beside
+  bit 2's. Each bit's bus is drawn as long per unit as bit 3's, so bit 0 carries a short stub of
+  its own and bits 1 and 2 a little more bus than they need. Every strap and every column has
+  the same length, and only the via onto the bit's own bus moves.
 
 Matching
 --------
 
 - Counted outward from the band, the lower field half holds N, P, N, P... rows and the upper half
-  P, N, P, N..., with Cf in the first two rows on either side. The leak row of either side is half
-  a row from the centre line, and each bit is symmetric about the vertical axis (bit 0 at the
-  centre, bit 1 at ±1, bit 2 at ±2 and ±3, bit 3 at ±4 to ±7 slice pitches). Cin, Cf and every
-  leak bit of the P side therefore share one centroid at (0, -1.74 um), and those of the N side
-  one at (0, +1.74 um). The interleaved rows cancel gradients between the two sides as well.
-- Every Cin and Cf row is the same 55-unit row with the same exits, so the wiring between the
-  plates of a row (about 0.53 fF a unit, mostly met4 over the gaps between units) comes in the same proportion
-  as the units, and Cin/Cf stays at 10.
-- Each field half is ringed by dummy rows and columns, and the leak rows by a ring row on their
-  outer side and a column of end dummies. Every dummy has both plates on vss, so LVS drops it
-  (346 units in all).
-- The two halves of the band are mirror images about the centre line. The field is symmetric
-  about the block's centre with P and N swapped, since the side buses change sides with the side.
-- The switches and wiring are the same for every leak unit. The extracted wiring capacitance on
-  the top plate is 9.4, 10.3, 9.2 and 8.4 fF per unit for bits 0 to 3, and on the bottom plate
-  8.7, 9.5, 8.8 and 8.2 fF.
+  P, N, P, N..., with Cf in the first two rows on either side. The interleaved rows cancel
+  gradients between the two sides as well.
+- Every row is centred on the vertical axis, so Cin and Cf of both sides have their centroid at
+  x = 0. In y the shorter upper rows pull the centroids down from where whole rows put them
+  (-1.74 um for P and +1.74 um for N), by 0.23 um for Cf and 0.51 um for Cin:
 
-Coupling between a summing node and its own output adds to Cf, so two details keep it small. The
-vss strap between slices takes the coupling from one slice's sump column to the next slice's outn
-column, and the long middle diffusion of the reset switch moves its sump strap away from its outn
-straps. Together they take the band's share from 10.3 fF to 3.3 fF.
+  .. list-table::
+     :header-rows: 1
+
+     * - Side
+       - Cf centroid (um)
+       - Cin centroid (um)
+     * - P
+       - (0, -1.97)
+       - (0, -2.25)
+     * - N
+       - (0, +1.51)
+       - (0, +1.23)
+
+  Cin and Cf of a side are thus 0.28 um apart in y, by the same amount and in the same direction
+  on both sides. With ``UPPER_TRIM`` = 0 they share one centroid again.
+- Each leak bit is symmetric about the vertical axis (bit 0 at the centre, bit 1 at ±1, bit 2 at
+  ±2 and ±3, bit 3 at ±4 to ±7 slice pitches), so every leak bit of a side shares one centroid
+  with the others and with Cin and Cf in x. In y the leak row lies 7.6 um further out than the centroid
+  of Cin and Cf, which was the price of bringing the switches under the units.
+- Within a field half every Cin and Cf row is the same row with the same exits, and Cin and Cf
+  of a side both take half their rows from each half. The wiring between the plates of a row
+  therefore comes in the same proportion as the units.
+- Each field half is ringed by dummy rows and columns, and the leak rows by a ring row on their
+  inner side and an end dummy at either end. Every dummy has both plates on vss, so LVS drops it.
+- The two halves of the band are mirror images about the centre line, and the field is symmetric
+  about the block's centre with P and N swapped, apart from the shorter rows of the upper half.
+
+Coupling between a summing node and its own output adds to Cf. A vss bus runs between the sum and
+out buses of each NMOS channel, and the long middle diffusion of the reset switch keeps its sum
+column away from its out columns.
 
 Unit choice
 -----------
@@ -224,19 +281,17 @@ Unit choice
 Cin and Cf are built from the same 2 x 2 um unit as the leak array, so every ratio keeps
 1/w + 1/l = 1 um⁻¹ and no strips were used. The extracted netlist carries every unit and every
 switch finger as an instance of its own, which is what a mismatch run needs. It costs simulation
-time: in a 40 us window of the whole-circuit gain testbench at tt, the extracted network took 19
-to 26% more CPU time than the schematic, and merging the MIM units into one instance per
-capacitor won back about half of that. Strips of 1.1 x 11 um would cut the MIM instances by a
-factor of three, but 110 Cu is not a whole number of such strips (about 3.0 Cu each), and they
-would not touch the switch fingers.
+time, and ``layout/merge_extracted.py`` merges the MIM units into one instance per capacitor for
+the whole-circuit benches.
 
 Verification
 ------------
 
-The figures below come from ``signoff run signoff/gain_network.toml`` on the extracted layout. The
-testbench ``benches/gain_network_ratio.sp`` closes both sides around an ideal differential
-amplifier of gain 1e6, with the reset switches open and the leak array idle at code 0, and reads
-the differential gain at 10 kHz.
+The figures below come from ``signoff run signoff/gain_network.toml -j 2`` at ``ROW_UNITS`` = 69
+and ``UPPER_TRIM`` = 1 against the schematic's 137 and 1370 units, planted fault included. The testbench
+``benches/gain_network_ratio.sp`` closes both sides around an ideal differential amplifier of
+gain 1e6, with the reset switches open and the leak array idle at code 0 (every top plate held on
+its output), and reads the differential gain at 10 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -248,44 +303,129 @@ the differential gain at 10 kHz.
    * - DRC, Magic full rules
      - 0 violations
    * - LVS
-     - 360 devices and 20 ports match, dummies dropped
+     - 115 devices and 54 nets on either side, matched uniquely, dummies dropped
    * - Extracted wiring
-     - 3,956 fF in total, capacitance only
+     - 3,731 fF in total, capacitance only
    * - Cin/Cf, tt
-     - 9.971
+     - 9.984
    * - Cin/Cf, ss_cold
-     - 9.976
+     - 9.987
    * - Cin/Cf, ff_hot
-     - 9.965 (limits 9.9 and 10.1)
+     - 9.981 (limits 9.9 and 10.1)
    * - Planted fault
      - caught by LVS
 
-The schematic gives 10.000. The 0.3% below it comes from couplings to the summing node that are
-not in proportion to the units:
+The schematic gives 10.000.
+
+The top-plate capacitance below is the sum of every extracted capacitor on a bit's top-plate net
+in ``build/extracted/gain_network.spice`` (before merging), divided by the bit's units. It is the
+wiring only, so the junctions and gate overlap of the three switches come on top. The P and N
+sides agree to the last digit shown. The last column but one holds vss, avdd and the gate nets.
 
 .. list-table::
    :header-rows: 1
 
-   * - Coupling to sump (the same to sumn with P and N swapped)
-     - Extracted (fF)
-   * - inp, in parallel with Cin
-     - 588.3
-   * - outn, in parallel with Cf
-     - 62.0
-   * - inn, across from the other side
-     - 13.1
-   * - outp, across from the other side
-     - 1.3
-   * - sumn
-     - 302.4
-   * - vss
-     - 118.4
+   * - Bit (units)
+     - To the summing node (fF a unit)
+     - To the output (fF a unit)
+     - To other bits (fF a unit)
+     - To everything else (fF a unit)
+     - Total (fF a unit)
+   * - 0 (1)
+     - 0.04
+     - 0.66
+     - 1.08
+     - 0.60
+     - 2.38
+   * - 1 (2)
+     - 0.04
+     - 0.66
+     - 0.99
+     - 0.61
+     - 2.30
+   * - 2 (4)
+     - 0.07
+     - 0.69
+     - 0.47
+     - 0.79
+     - 2.01
+   * - 3 (8)
+     - 0.04
+     - 0.70
+     - 0.19
+     - 0.87
+     - 1.80
 
-Only the couplings to driven nodes (the inputs and the outputs) enter Cin/Cf. The summing node's
-capacitance to vss, to the other summing node and to the switch junctions does not, because the
-bench amplifier holds both summing nodes at the same potential. With the real OTA, that capacitance
-lowers the feedback factor and enters the gain row through the OTA's finite gain. The wiring alone
-gives about 0.7 pF a side in differential mode, counting the sump to sumn coupling twice.
+The previous drawing, with the leak row at the centre line and an 11 um met4 riser from each unit
+across the ring row and the PMOS gate channel, had 3.3 to 4.1 fF a unit. Of bit 3's 0.87 fF to
+everything else, 0.50 fF goes to vss, 0.19 fF to avdd and 0.12 fF to clear3b. About 0.45 fF of
+the output part is the MIM's own edge over the rim of its bottom plate, which a Cf unit carries
+as well (the outn-to-sump wiring comes to about 0.55 fF per Cf unit). The bus that lies next to the NMOS row
+(bit 2's) picks up 0.03 fF a unit more from the summing node than the others. Coupling between
+the bits comes from neighbouring units, straps and columns 3.48 um apart and from neighbouring
+buses, and at code 8 it counts as leak to the output.
+
+The model testbench ``benches/model/gain_network.sp`` runs the merged extraction. A held bit's top
+plate sits on the output in both of its copies, so coupling to a held bit lands in cl_over_cf and
+not in cpt_over_cl. At tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - cl_over_cf
+     - cl_over_cf per unit
+     - cpt_over_cl
+   * - 1
+     - 0.00817
+     - 0.00817
+     - 0.189
+   * - 2
+     - 0.01621
+     - 0.00810
+     - 0.191
+   * - 4
+     - 0.03083
+     - 0.00771
+     - 0.218
+   * - 8
+     - 0.06027
+     - 0.00753
+     - 0.231
+   * - 15
+     - 0.11065
+     - 0.00738
+     - 0.228
+
+Cf comes out at 1342 fF and csum_over_cf at 0.396. Over the corners, with
+``signoff sim signoff/clutchband.toml model --corner tt,ss_cold,ff_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cl_over_cf, code 8
+     - cpt_over_cl, code 8
+     - f_hp (Hz)
+   * - tt
+     - 0.06027
+     - 0.231
+     - 249.43
+   * - ss_cold
+     - 0.05995
+     - 0.190
+     - 239.80
+   * - ff_hot
+     - 0.06067
+     - 0.270
+     - 259.08
+
+The high-pass corner spreads by a ratio of 1.080 from ss_cold to ff_hot, against 1.119 with the
+previous drawing. Nearly all of it comes from cpt_over_cl (a ratio of 1.067), since cl_over_cf
+moves by only 1.2%, so what is left is mostly the top plate's capacitance to ground (the three
+switches and the wiring above) against a MIM that moves by +18% and -19%. With 137 units of Cf
+the corner stays within its limits of 237.5 and 262.5 Hz at all three corners, 1.0% above the
+lower one at ss_cold and 1.3% below the upper one at ff_hot.
 
 Run times on this machine:
 
@@ -295,21 +435,21 @@ Run times on this machine:
    * - Step
      - Time
    * - ``layout/gain_network.py``
-     - 0.5 s
+     - 0.6 s
    * - ``signoff extract signoff/gain_network.toml gain_network``
-     - 4.6 to 6.3 s
-   * - ``signoff run signoff/gain_network.toml``, planted fault included
-     - 15 to 24 s, of which DRC takes 9 to 16 s
+     - 4 to 8 s
+   * - ``signoff run signoff/gain_network.toml -j 2``, planted fault included
+     - 26 s, of which DRC takes 15 s
 
 Antenna and density rules were not run.
 
 Planted fault
 -------------
 
-``tests/faults/gain_network_layout_floating_top.patch`` leaves out the top-plate strap of the
-outermost bit-3 leak unit on either side, as if that position were a ring dummy. The layout stays
-DRC-clean, and LVS finds the unit's top plate on a net of its own, with bit 3 switching seven units
-against eight in the schematic.
+``tests/faults/gain_network_layout_floating_top.patch`` leaves out the met4 strap that drops the
+top plate of the outermost bit-3 leak unit (position 7) onto its slice on either side. The layout
+stays DRC-clean, and LVS finds each of the two units' top plates on a net of its own, with bit 3
+joining seven units against eight in the schematic.
 
 Picture
 -------

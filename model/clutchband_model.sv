@@ -78,9 +78,10 @@ module clutchband_model (
   endfunction
 
   // GAIN STAGE
-  // A leak event (leak_connect high through this p1) is taken whole at the end of p1. The array
-  // joins the summing node and Cf with the charge it holds, and leaves with the charge the loop
-  // has given it, which is what the following clear throws away.
+  // A leak event (leak_connect high through this p1) is taken whole at the end of p1. Between
+  // events every unit's top plate is held on its output, so the array joins the summing node with
+  // Cl empty and Cpt at the output's voltage, and leaves with the charge the loop has given it,
+  // which the following hold returns to the output.
   task automatic gain_stage_step(input logic leak_event);
     real leak, parasitic, feedback, total, node, beta, summing;
     leak = cl_over_cf(hp_sel);
@@ -95,6 +96,7 @@ module clutchband_model (
       total = 1.0 + CIN_OVER_CF + CSUM_OVER_CF;
       node = charge_mid + CIN_OVER_CF * vin;
       if (leak_event) begin
+        charge_leak = -parasitic * vmid;
         feedback += leak;
         total += leak + parasitic;
         node += charge_leak;
@@ -200,18 +202,11 @@ module clutchband_model (
   endtask
 
   // RUN equilibrium at the present codes and input. The gain stage sits where a leak event
-  // carries no net charge, Cl*(sum + vmid) + Cpt*sum = 0, which is vmid = vos1*(1 + Cpt/Cl) for
-  // an ideal OTA. Each integrator sits where its transfer brings no net charge.
+  // carries no net charge, (Cl + Cpt)*(sum + vmid) = 0, which is the state that reset leaves.
+  // Each integrator sits where its transfer brings no net charge.
   task automatic preset_state;
-    real leak, ratio, summing, summing_1, summing_2, g, a, c, f;
-    leak = cl_over_cf(hp_sel);
-    if (leak > 0.0) begin
-      ratio = 1.0 + CPT_OVER_CL;
-      vmid = VOS1_V * ratio;
-      repeat (PRESET_STEPS) vmid = -ratio * (ota_input(vmid) - VOS1_V);
-    end else begin
-      vmid = close_loop(VOS1_V, 1.0);
-    end
+    real summing, summing_1, summing_2, g, a, c, f;
+    vmid = close_loop(VOS1_V, 1.0);
     summing = ota_input(vmid) - VOS1_V;
     charge_mid = CIN_OVER_CF * (summing - vin) + (summing + vmid) + CSUM_OVER_CF * summing;
     charge_leak = 0.0;
@@ -291,7 +286,6 @@ module clutchband_model (
       if (preset === 1'b1) preset_state();
       else begin
         gain_stage_step(1'b0);
-        if (leak_clear === 1'b1) charge_leak = 0.0;
         integrator_1_transfer();
         integrator_2_hold();
         sample_c = v1;

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter int RESET_CLOCKS = 6, LP_RESET_CLOCKS = 2, FAST_CLOCKS = 16, SETTLE_CLOCKS = 2
+  parameter int RESET_CLOCKS = 6, LP_RESET_CLOCKS = 1, FAST_CLOCKS = 12, SETTLE_CLOCKS = 2
 ) (
   input  logic       clk, en, bias_ok,
   input  logic [3:0] hp_code, lp_code,

@@ -23,7 +23,7 @@ xbuf in vss vss dvdd dvdd out sky130_fd_sc_hd__buf_2 $ drives about 0.1 pF of sw
 xinv in vss vss dvdd dvdd out_b sky130_fd_sc_hd__inv_2 $ drives about 0.1 pF of switch gates in a few ns
 .ends clock_gen_drive_small
 
-.subckt clock_gen clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb dvdd vss
+.subckt clock_gen clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lkh lkhb rhp rhpb rlp rlpb dvdd vss
 
 * NON-OVERLAP GENERATOR
 * The p1e and p2e gates wait for the other side's late phase to fall and then the guard delay.
@@ -45,8 +45,11 @@ xp2_dly p2_int p2_dly_n dvdd vss clock_gen_delay side=6.5
 * LEAK PHASES
 * The sequencer moves leak_connect at the rising clk edge and leak_clear at the falling one, each
 * well ahead of the phase it gates and long after that phase has ended, so no latch is needed here.
+* lkh holds the leak units on their outputs: in p2 of a leak event and in every clock without one.
+* It falls with leak_connect, ahead of p2's fall and the guard delay, so it is low before p1e rises.
 xlk1_gate p1_int leak_connect vss vss dvdd dvdd lk1_int sky130_fd_sc_hd__and2_1 $ minimum drive, internal logic
 xlk2_gate p2_int leak_clear vss vss dvdd dvdd lk2_int sky130_fd_sc_hd__and2_1 $ minimum drive, internal logic
+xlkh_gate lk2_int leak_connect vss vss dvdd dvdd lkh_int sky130_fd_sc_hd__or2b_1 $ minimum drive, internal logic
 
 * OUTPUT DRIVERS
 xp1e_drive p1e_int p1e p1eb dvdd vss clock_gen_drive
@@ -54,7 +57,7 @@ xp1_drive p1_int p1 p1b dvdd vss clock_gen_drive
 xp2e_drive p2e_int p2e p2eb dvdd vss clock_gen_drive
 xp2_drive p2_int p2 p2b dvdd vss clock_gen_drive
 xlk1_drive lk1_int lk1 lk1b dvdd vss clock_gen_drive
-xlk2_drive lk2_int lk2 lk2b dvdd vss clock_gen_drive
+xlkh_drive lkh_int lkh lkhb dvdd vss clock_gen_drive
 xrhp_drive rst_hp rhp rhpb dvdd vss clock_gen_drive_small
 xrlp_drive rst_lp rlp rlpb dvdd vss clock_gen_drive_small
 
@@ -71,7 +74,8 @@ cw_p2e_dly_n p2e_dly_n vss 1.5f
 cw_p2_int p2_int vss 4f
 cw_p2_dly_n p2_dly_n vss 1.5f
 cw_lk1_int lk1_int vss 2.5f
-cw_lk2_int lk2_int vss 2.5f
+cw_lk2_int lk2_int vss 1.5f
+cw_lkh_int lkh_int vss 2.5f
 
 * MIM BOTTOM PLATES
 * The delay capacitors have their bottom plates on vss, so they carry no bottom-plate load.

@@ -3,11 +3,11 @@
 
 * REFERENCE AND CLOCKS
 xbias pd ibn1 ibn2 ibn3 bias_ok avdd vss bias
-xclock clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lk2 lk2b rhp rhpb rlp rlpb dvdd vss
+xclock clk rst_hp rst_lp leak_connect leak_clear p1 p1b p2 p2b p1e p1eb p2e p2eb lk1 lk1b lkh lkhb rhp rhpb rlp rlpb dvdd vss
 + clock_gen
 
 * SIGNAL PATH
-xgain inp inn midp midn vcm ibn1 rhp rhpb lk1 lk1b lk2 lk2b hp_sel0 hp_sel1 hp_sel2 hp_sel3
+xgain inp inn midp midn vcm ibn1 rhp rhpb lk1 lkh hp_sel0 hp_sel1 hp_sel2 hp_sel3
 + p1 p1b p2 p2b p1e pd avdd vss gain_stage
 xbiquad midp midn outp outn vcm ibn2 ibn3 rlp rlpb p1 p1b p2 p2b p1e p1eb p2e p2eb
 + lp_sel0 lp_sel1 lp_sel2 lp_sel3 pd avdd vss biquad
@@ -24,8 +24,8 @@ cw_p2e p2e vss 20f
 cw_p2eb p2eb vss 20f
 cw_lk1 lk1 vss 15f
 cw_lk1b lk1b vss 15f
-cw_lk2 lk2 vss 15f
-cw_lk2b lk2b vss 15f
+cw_lkh lkh vss 15f
+cw_lkhb lkhb vss 15f
 cw_rhp rhp vss 15f
 cw_rhpb rhpb vss 15f
 cw_rlp rlp vss 15f

@@ -3,7 +3,7 @@
 
 module sequencer_tb;
 
-  localparam int R = 6, L = 2, F = 16, S = 2;
+  localparam int R = 6, L = 1, F = 12, S = 2;
   localparam real T = 2893.5;
 
   logic       clk = 1'b1, en = 1'b1, bias_ok = 1'b0;

@@ -333,3 +333,84 @@ def test_stage_without_a_gap_wakes_at_ready(tmp_path):
 def test_stage_record_too_short_for_the_fit_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="fewer than three leak periods"):
         measure.stage(stage_record(tmp_path, stop=200e-6), 40e-6, 637e-6, VDD / 2)
+
+
+# BIQUAD ALONE
+
+def biquad_record(tmp_path, step_v, final=0.0015, ready_at=86.25e-6, stop=350e-6, columns=("time", "clk", "en", "ready", "outp", "outn")):
+    # Held at the code-15 equilibrium until ready, then settling with the biquad's 45 us.
+    time = np.arange(0, stop, 50e-9)
+    out = final + step_v * np.where(time < ready_at, 1.0, np.exp(-(time - ready_at) / 45e-6))
+    record = {"time": time, "clk": clock(time), "en": step(time, 2e-6), "ready": step(time, ready_at),
+              "outp": 0.9 + out / 2, "outn": 0.9 - out / 2}
+    return write(tmp_path / "biquad.txt", {name: record[name] for name in columns})
+
+
+def test_biquad_reads_the_step_at_ready_and_its_settling(tmp_path):
+    figures = measure.biquad_wake(biquad_record(tmp_path, -0.006), 40e-6, VDD / 2)
+    # The first sample from ready on, just ahead of the next rising clk edge
+    first = math.ceil(86.25e-6 / PERIOD) * PERIOD - measure.SAMPLE_LEAD_S
+    assert figures["ready_us"] == pytest.approx(84.25, abs=0.01)
+    assert figures["final_mv"] == pytest.approx(1.5 - 6 * math.exp(-(350e-6 - 20e-6 - 86.25e-6) / 45e-6), abs=0.02)
+    assert figures["at_ready_mv"] == pytest.approx(-6 * math.exp(-(first - 86.25e-6) / 45e-6), abs=0.05)
+    # -6 mV decaying with 45 us leaves the 2 mV band 45 ln 3 = 49.4 us after ready, to within a clock.
+    assert 84.25 + 49.4 - 1e6 * PERIOD <= figures["wakeup_us"] <= 84.25 + 49.4
+    assert figures["band_exit_us"] == figures["wakeup_us"]
+
+
+def test_biquad_settled_before_ready_reads_ready(tmp_path):
+    figures = measure.biquad_wake(biquad_record(tmp_path, 0.0015), 40e-6, VDD / 2)
+    assert figures["at_ready_mv"] > 1.4
+    assert figures["wakeup_us"] == pytest.approx(84.25, abs=0.01)
+
+
+def test_biquad_without_ready_or_with_a_short_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no column ready"):
+        measure.biquad_wake(biquad_record(tmp_path, -0.006, columns=("time", "clk", "en", "outp", "outn")), 40e-6, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="short of"):
+        measure.biquad_wake(biquad_record(tmp_path, -0.006, stop=250e-6), 40e-6, VDD / 2)
+    path = biquad_record(tmp_path, -0.006)
+    lines = open(path).read().split("\n")
+    lines[500] = lines[500].replace("e", "x", 1)
+    open(path, "w").write("\n".join(lines))
+    assert measure.main(["biquad", path, "--vdd", "1.8"]) == 1
+
+
+# HIGH-PASS CORNER FROM THE LEAK'S DECAY
+
+def corner_record(tmp_path, decay, step_at=102e-6, stop=580e-6, equilibrium=0.003, jump=-0.1):
+    time = np.arange(0, stop, 50e-9)
+    clocks = np.floor(time / PERIOD)
+    # a leak connect every 16 clocks, in clock 15 of each period
+    leak = np.where((clocks % 16 == 15) & ((time % PERIOD) < PERIOD / 2), VDD, 0.0)
+    events = np.floor((clocks - 15) / 16) + 1
+    first = np.floor((step_at / PERIOD - 15) / 16) + 1
+    after = np.clip(events - first, 0, None)
+    # an event takes effect at the end of its connect phase
+    done = np.where((clocks % 16 == 15) & ((time % PERIOD) < PERIOD / 2), after - 1, after)
+    out = equilibrium + np.where(time >= step_at, jump * decay ** np.clip(done, 0, None), 0.0)
+    return write(tmp_path / "corner.txt", {"time": time, "clk": clock(time), "leak": leak,
+                                           "outp": 0.9 + out / 2, "outn": 0.9 - out / 2})
+
+
+def test_corner_from_a_known_decay(tmp_path):
+    figures = measure.leak_corner(corner_record(tmp_path, 0.93), 102e-6, VDD / 2)
+    assert figures["leak_decay"] == pytest.approx(0.93, rel=1e-6)
+    assert figures["f_hp_hz"] == pytest.approx(math.log(1 / 0.93) * 21600 / (2 * math.pi), rel=1e-6)
+    assert figures["step_out_mv"] == pytest.approx(-100, rel=1e-6)
+    assert figures["events"] == 10
+
+
+def test_corner_of_a_faster_decay_is_higher(tmp_path):
+    slow = measure.leak_corner(corner_record(tmp_path, 0.93), 102e-6, VDD / 2)["f_hp_hz"]
+    fast = measure.leak_corner(corner_record(tmp_path, 0.93 ** 2, jump=0.4), 102e-6, VDD / 2)["f_hp_hz"]
+    assert fast == pytest.approx(2 * slow, rel=1e-6)
+
+
+def test_corner_fails_without_a_decay_or_events(tmp_path):
+    with pytest.raises(measure.MeasureError, match="does not decay"):
+        measure.leak_corner(corner_record(tmp_path, 1.05, jump=-0.01), 102e-6, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="fewer than four"):
+        measure.leak_corner(corner_record(tmp_path, 0.93, stop=200e-6), 102e-6, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="no column leak"):
+        measure.leak_corner(tone_record(tmp_path, 10), 102e-6, VDD / 2)

@@ -23,7 +23,7 @@ esel2 sel2 0 bit2 0 {vdd}
 esel3 sel3 0 bit3 0 {vdd}
 
 * RATIO COPY
-xratio inp inn sump sumn outp outn vcm vss high high vss vss high high sel0 sel1 sel2 sel3 avdd vss gain_network
+xratio inp inn sump sumn outp outn vss high high vss high sel0 sel1 sel2 sel3 avdd vss gain_network
 eoutp outp vcm sump sumn {gain/2}
 eoutn outn vcm sumn sump {gain/2}
 lsump sump vcm 1e12
@@ -34,7 +34,7 @@ eoutput output 0 outp outn 1
 einput input 0 inp inn 1
 
 * SUMMING-NODE COPY
-xsum sinp sinn ssump ssumn soutp soutn vcm vss high high vss vss high high sel0 sel1 sel2 sel3 avdd vss gain_network
+xsum sinp sinn ssump ssumn soutp soutn vss high high vss high sel0 sel1 sel2 sel3 avdd vss gain_network
 vssump ssump 0 dc {vdd/2} ac 1
 vssumn ssumn 0 dc {vdd/2}
 vsinp sinp 0 dc {vdd/2}
