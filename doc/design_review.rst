@@ -462,6 +462,123 @@ The reviewer found the gain (19.65 dB), the high-pass corner at codes 1, 8 and 1
 A1's stability and swing with the larger capacitors, the noise and power budgets, and the
 sequencer's handling of en pulses and code changes sound.
 
+Review of the leak held on its output
+-------------------------------------
+
+A review of the model, logic and datasheet landings (RV32 to RV39, of which this table keeps those
+that the change below answers) traced both misses of the wake-up with mismatch to one cause: neither
+integrator's reset state was its RUN equilibrium. The plan was changed so that each leak unit's
+bottom plate stays on its output and its top plate returns to that output after each connect. The
+design that followed made three choices of its own: the top plate is held on its output in every
+clock without a leak event (clock_gen's lkh), the summing-node switch is one minimum NMOS and the
+output-side switch a minimum transmission gate, and FAST runs 12 clocks with the biquad released
+one clock into RESET. A reviewer who saw only the specification, the plan and these choices worked
+failing cases through them by calculation and with scratch runs of one leak unit (RV40 to RV45).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - RV32
+     - Both plates of each leak unit cleared to vcm, so the stage settled at Vos1 (1 + Cpt/Cl)
+       while reset left Vos1. In the 16-seed record RUN minus reset followed A1's offset with a
+       slope of 0.99.
+     - serious
+     - Taken: the bottom plate stays on the output and the top plate is held on it whenever it is
+       not connected, so an event draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs.
+     - ``make stage`` at tt (doc/runs/stage_wake_tt.txt): slope and largest step printed at the
+       end of the record. Design run of 8 seeds before the final Cf: slope -0.037, largest step
+       1.61 mV, of which about 0.6 mV is a step that the reset switches leave in every seed.
+   * - RV33
+     - Every bit of the biquad's arrays had the same switches and wiring whatever its weight, so
+       its equilibrium at code 15 differed from the one at the pin code and lp_sel's return at
+       ready was a step.
+     - serious
+     - Taken: each bit is a slice whose switches, gates, wiring and bottom plates scale with its
+       weight.
+     - ``make biquad-wake`` (doc/runs/biquad_wake_tt.txt). The first record, with FAST at 8
+       clocks, showed no step at ready but the release transient still running (see RV42).
+   * - RV34
+     - At hp_code 1 the RUN pole is about 5 ms, so any gap between the code-15 and code-1 levels
+       takes milliseconds to leave the 2 mV band.
+     - moderate
+     - Taken with RV32, which removes the offset-driven gap. The switches' own charge is left
+       (RV43).
+     - ``make code-sweep`` (doc/runs/code_sweep.txt), if run; see signoff/pending.
+   * - RV35
+     - No mismatch run of the whole circuit at ss_cold or ff_hot, where A1's offset is larger.
+     - serious
+     - Taken: a wake-only deck (benches/wake_mismatch.sp) and a make target for 8 seeds at each.
+     - ``make mismatch-corners`` (doc/runs/mismatch_wake_corners.txt).
+   * - RV37
+     - ``make typ`` looked for lines that begin with a figure's name, while ``signoff sim``
+       prints them after the bench and corner, so it failed after 26 minutes.
+     - serious
+     - Taken: benches/sim_figures.py reads the printed form and fails on a missing, garbled or
+       non-finite figure.
+     - tests/test_sim_figures.py: pass. ``make typ`` from a fresh clone: see README.
+   * - RV39
+     - CI does not fit a machine of 2 cores: about 400 CPU-minutes against 120 minutes.
+     - serious
+     - Partly taken: the wake settles at ready, so the mismatch record fell from 1.31 to 1.02 ms,
+       the gain record from 0.84 to 0.80 ms and the duty-cycle record from 0.68 to 0.62 ms. No
+       option set cut the cost per clock without moving the output (``make cost``).
+     - README run times. The two-core run was not made (signoff/pending).
+   * - RV40
+     - Only the MIM part of the leak follows the cap corners (the unit moves +18% and -19%), and
+       with 1 um switches and an 11 um riser the top plate carried 0.72 Cl of other capacitance.
+       The model's corner then spread from 239.7 to 268.2 Hz, which no Cf can centre in 5%.
+     - serious
+     - Taken: minimum switches (NMOS alone on the summing side), each unit's switches beside it,
+       Cf and Cin at 137 and 1370 units.
+     - ``make hp-corner`` (doc/runs/highpass_corner.txt): model 249.4, 239.8 and 259.1 Hz,
+       transistors 250.1, 238.9 and 261.6 Hz at tt, ss_cold and ff_hot. Met, 0.4% from the upper
+       limit on the transistors at ff_hot.
+   * - RV41
+     - An NMOS-only connect switch driven from dvdd stops conducting above vcm when dvdd is below
+       avdd.
+     - serious if so
+     - Already so: the leak gating cells sit on avdd inside gain_network, so the connect gate
+       swings to avdd and the overdrive at vcm is avdd/2 less the threshold whatever dvdd is.
+     - Netlist (spice/gain_network.spice). Not run with unequal supplies.
+   * - RV42
+     - 8 FAST clocks leave 35% of the gap between the reset and code-15 levels, and the biquad's
+       own release step (about twice A2's offset) with too little time at code 15.
+     - moderate
+     - Taken: FAST runs 12 clocks and rst_lp is released one clock into RESET, which gives the
+       biquad 55 us at code 15. The mismatch bench judges the output at ready against its final
+       value, not RUN minus reset.
+     - Row wakeup_mismatch and ``make mismatch-corners``.
+   * - RV43
+     - The switches' own charge per unit does not average at low codes: the code-1 level differs
+       from the code-15 level by about 0.94 mV sigma and settles with 5 ms.
+     - moderate
+     - Not taken in the circuit. The datasheet states the wake-up against the code from
+       ``make code-sweep``.
+     - ``make code-sweep``, if run; see signoff/pending.
+   * - RV44
+     - A final value read 150 to 200 us into the record hides most of a residue that decays with
+       637 us.
+     - minor
+     - Already so in part: the fit takes an offset and the leak exponential. With the leak at its
+       reset state, the residue left is the switches' charge, under 1 mV in the stage records.
+     - tests/test_measure.py (a slow residue must be extrapolated): pass.
+   * - RV45
+     - lkh can glitch low for the bridge and buffer delay at the end of a leak event, and per-bit
+       drivers on avdd with standard-threshold PMOS would break the power-down budget.
+     - minor
+     - Already so: p2, which ends a leak event, falls 10 ns after the clk edge (7 ns at ff_hot),
+       behind leak_connect, and the gating cells are the kit's hd cells.
+     - Clock bench (lkh errors and the hold gap, also in ``make crossed``). A scratch run of the
+       gain-stage deck at ff_hot with 1 ns steps: at the end of a leak event leak_connect fell
+       1.9 ns after the clk edge and p2 6.5 ns after it, and lkh stayed at 1.98 V. Row
+       powerdown_current.
+
 Changes reviewed
 ----------------
 
@@ -493,3 +610,9 @@ Changes reviewed
   with a vss riser between each unit's own pair (RV27 onwards).
 - FAST lasts 16 clocks and lp_sel stays at 15 through SETTLE (RV27).
 - The gain bench also runs the model bench's block runs and the model, and prints model_error_db.
+- Each leak unit's bottom plate stays on its output, and its top plate joins the summing node in
+  the connect phase and is held on the output at every other time by lkh, rhp or its bit being
+  off. Minimum switches sit beside each unit, and Cf and Cin are 137 and 1370 units (RV32, RV40).
+- The biquad's arrays are bit slices scaled with their weight (RV33).
+- FAST runs 12 clocks and rst_lp is released one clock into RESET (RV42).
+

@@ -21,18 +21,19 @@ The stage is a continuous-time capacitive amplifier, so the model evaluates it a
 summing node holds ``Q = Cin (sum - vin) + Cf (sum + vmid) + Csum sum``, and with ``Q`` fixed the
 output follows the input through ``Cin/Cf``, reduced by the OTA's finite gain.
 
-A leak event is a p1 with leak_connect high. The model takes it whole at the end of that p1. The
-array ``Cl`` (hp_sel units) joins Cf with the charge it holds, its top-plate parasitic
-``Cpt = cpt_over_cl Cl`` joins the summing node, the loop is solved again, and the array leaves
-carrying::
+A leak event is a p1 with leak_connect high. The model takes it whole at the end of that p1.
+Between events every unit's top plate is held on its output, so the array ``Cl`` (hp_sel units)
+joins Cf empty and its top-plate parasitic ``Cpt = cpt_over_cl Cl`` joins the summing node charged
+to the output, ``-Cpt vmid``. The loop is solved again, and the array leaves carrying::
 
     q_leak = Cl (sum + vmid) + Cpt sum
 
-which is taken off ``Q``. The clear in the following p2 (leak_clear) empties the array. For an
-ideal OTA (``sum = -vos1``) this is the charge balance
-``Cf (vos - vo_before) = (Cf + Cl) (vos - vo_after) + Cpt vos``, whose equilibrium is
-``vmid = vos1 (1 + Cpt/Cl)``. Each event multiplies the departure from it by ``Cf/(Cf + Cl)``, so
-the high-pass corner is close to ``f_clk/16 ln(1 + Cl/Cf) / (2 pi)``, 250.1 Hz for Cl/Cf = 0.0755.
+which is taken off ``Q``, while the held charge ``-Cpt vmid`` is added. The hold in the following
+p2 returns the array to the output. For an ideal OTA (``sum = -vos1``) this is the charge balance
+``Cf (vos - vo_before) = (Cf + Cl + Cpt) (vos - vo_after)``, whose equilibrium is ``vmid = vos1``,
+the state that reset leaves, at every code. Each event multiplies the departure from it by
+``Cf/(Cf + Cl + Cpt)``, so the high-pass corner is close to
+``f_clk/16 ln(1 + (Cl + Cpt)/Cf) / (2 pi)``.
 
 While rst_hp is high, Cf is shorted, A1 sits in unity feedback at ``vmid = vos1``, Cin follows the
 input and the leak array is held empty. After the release the output moves with the input
@@ -85,7 +86,7 @@ Power-down, bias and preset
 - bias_ok rises bias_start_us after pd falls. The OTAs work only while pd is low and bias_ok is
   high, so a reset released before the bias is ready shows at the output.
 - preset high sets every state to its RUN equilibrium at the present codes and input. vmid is
-  where a leak event carries no net charge, ``vos1 (1 + Cpt/Cl)`` for an ideal OTA and solved with
+  where a leak event carries no net charge, ``vos1`` for an ideal OTA and solved with
   the finite gain here, and each integrator is where its transfer carries no net charge. preset
   wins over both resets. It gives a reference instance that starts settled.
 - sar_sample takes vout at every 22nd rising edge of clk once the OTAs work.
@@ -112,7 +113,8 @@ Ports
      - Power-down and the two resets, as from the sequencer
    * - leak_connect, leak_clear
      - input
-     - Leak event in the p1 that ends at a falling edge, array clear in the following p2
+     - Leak event in the p1 that ends at a falling edge. leak_clear is taken and has no effect,
+       since the array is held on the output whenever it is not connected
    * - hp_sel[3:0], lp_sel[3:0]
      - input
      - Codes. Code 0 switches no units in.

@@ -48,13 +48,13 @@ the outputs that gate the switch phases to the edge that clock_gen needs.
      - 6 clk
      - 0
      - 1
-     - 1 for 2 clk
+     - 1 for 1 clk
      - none
      - 15
      - 15
      - 0
    * - FAST
-     - 16 clk
+     - 12 clk
      - 0
      - 0
      - 0
@@ -87,10 +87,13 @@ The biquad keeps code 15 through SETTLE, so it follows the end of FAST at its fa
 the pin code with ready. Every branch of the biquad scales with the code, so the change adds no
 step. en low forces the off outputs directly, with no clock edge.
 
-FAST was 12 clocks and lp_sel took the pin code at SETTLE in the first cut. The model showed that
-ready then rose with the output 0.47 times A1's offset away from its final value, because FAST left
-20% of the gain stage's step and the biquad lagged the end of FAST by about 24 us at code 15 and
-more at code 8 (design notes, wake-up band in the model).
+FAST was 12 clocks and lp_sel took the pin code at SETTLE in the first cut, and FAST grew to 16
+clocks when the model showed ready rising with the output 0.47 times A1's offset from its final
+value (design notes, wake-up band in the model). Since the leak units are held on their outputs,
+the gain stage settles where reset leaves it, and FAST only removes the reset switches' step. It
+runs 12 clocks again, and rst_lp is released one clock into RESET, because what limits the wake-up
+now is the biquad's step from its reset state to its offset equilibrium, which it removes with
+24 us at code 15 (design notes, biquad release). Ready rises 74.68 us after en at tt.
 
 Self-checking bench
 -------------------
@@ -131,12 +134,11 @@ Checks:
   tone: Cin holds the input present when rst_hp is released, and that step decays only with the
   637 us leak, so even a sound wake leaves vout far from the reference.
 
-Both runs take 7 s on one core. With the design, both give 0 failed checks. The model's figures
-behind the band check are in the design notes: at tt, with the 16-clock FAST and lp_sel at 15 in
-SETTLE, the band holds at ready with offsets of +6, -4 and +8.5 mV at the parameters of tt and
-ss_cold. At those of ff_hot it holds at +6 and -4 mV and misses at +8.5 mV, where vout is 2.37 mV
-from the reference when ready rises. These runs at other offsets and corners were made by hand and
-are not part of the bench.
+Both runs take 7 s on one core. With the design, both give 0 failed checks. The band check
+judges the model's gain stage, whose leak now settles where reset leaves it, so the offset no
+longer moves the output at ready. The figures in the design notes for offsets of +6, -4 and
++8.5 mV at other corners (wake-up band in the model) were made by hand with the earlier leak and
+the 16-clock FAST, and were not rerun.
 
 Planted faults
 --------------

@@ -10,10 +10,10 @@ from power-down in under 100 us, so that the channel can be duty-cycled.
 ```
  inp/inn --Cin--+--[ OTA A1 ]--+-- mid --[ biquad: A2, A3, G A C F arrays ]-- outp/outn -- SAR 2 pF/side
                 +-- Cf --------+                    ^ lp_sel[3:0], rlp
-                +-- leak array + <- hp_sel[3:0], leak phases lk1, lk2
+                +-- leak array + <- hp_sel[3:0], leak phases lk1 (connect), lkh (hold on the output)
                 +-- reset -----+ <- rhp
  bias (beta multiplier, pd -> bias_ok) --> A1, A2, A3 reference currents
- clock_gen (clk, rst_hp, rst_lp, leak_connect, leak_clear -> p1, p2, early/late, lk1, lk2, rhp, rlp) --> every switch
+ clock_gen (clk, rst_hp, rst_lp, leak_connect, leak_clear -> p1, p2, early/late, lk1, lkh, rhp, rlp) --> every switch
  sequencer (rtl/sequencer.sv: en, clk, bias_ok, hp_code, lp_code -> pd, rst_hp, rst_lp, leak_connect, leak_clear, hp_sel, lp_sel, ready)
 ```
 
@@ -89,9 +89,9 @@ Planted faults, each a patch that the sign-off run applies to a copy of the proj
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/startup_enable_inverted.patch | bias start-up enable on the wrong polarity | bias_current |
-| tests/faults/biquad_extra_unit.patch | bit 3 of the biquad's A array with 9 units a side, which moves the model's low-pass corner by about 12% (5648 to 5688 Hz in the CI run) | lowpass_corner, through the model bench |
+| tests/faults/biquad_extra_unit.patch | bit 3 of the first integrator's slice (G and A) with 9 units a side, which moves the model's low-pass corner by about 12.6% (5647.7 to 5649.1 Hz in a design run of the model bench on the patched copy) | lowpass_corner, through the model bench |
 | tests/faults/ota_layout_missing_unit.patch | one CMFB sense unit missing from the OTA layout | LVS of ota |
-| tests/faults/gain_network_layout_floating_top.patch | one leak unit's top plate left unconnected in the layout | LVS of gain_network |
+| tests/faults/gain_network_layout_floating_top.patch | the top-plate strap of the outermost bit-3 leak unit left out on either side | LVS of gain_network |
 | tests/faults/ready_one_state_early.patch | ready raised on entry to SETTLE | sequencer_bench |
 | tests/faults/code_restored_in_fast.patch | the pin codes restored on entry to FAST | sequencer_bench |
 
@@ -182,7 +182,18 @@ The model, the logic and the datasheet:
 Longer runs, each writing its record under doc/runs/:
 
 - `make corners CORNER=ss VDD=1.62 T=0`: gain and wake at one corner, plus the gain stage's
-  mismatch run (benches/stage_wake.sp over 16 fixed seeds at that corner).
+  mismatch run (benches/stage_wake.sp over 16 fixed seeds at that corner). `make stage CORNER=...`
+  runs the gain stage's part alone, with the slope of its RUN level's step from the reset level
+  against A1's offset.
+- `make hp-corner`: the high-pass corner read on the transistors (benches/stage_corner.sp, the
+  gain stage's decay per leak event after an input step) beside the model's, at tt, ss_cold and
+  ff_hot.
+- `make biquad-wake`: the biquad alone, released as in the whole circuit, over 16 seeds at tt.
+- `make mismatch-corners` and `make code-sweep`: the whole circuit's wake-up with mismatch and no
+  tone (benches/wake_mismatch.sp), 8 seeds at ss_cold and ff_hot, and 4 seeds at tt at hp_code 1
+  and 15.
+- `make cost`: the whole circuit's first 80 us under several sets of transient options, with the
+  CPU time per clock and the change of the output against a tight reference.
 - `make stage-worst SAMPLES=N`: the gain stage's bench over seeds 1 to N at ss_cold and ff_hot, to
   rerun the worst seed of the record at tt, which is seed N.
 - `make crossed`: the block benches at the crossings of process, supply, temperature and passives.
