@@ -17,7 +17,8 @@ clutchband input-referred noise, estimate from .noise plus kT/C and sampled-nois
 .options sparse
 
 .param cu_nominal = 9.245f
-.param leak_ohms = {1/(8*cu_nominal*345.6k/16)}
+* A drawn leak unit with its top-plate wiring and switches moves 1.35 Cu an event (model bench, tt).
+.param leak_ohms = {1/(8*1.35*cu_nominal*345.6k/16)}
 
 * SUPPLIES AND PHASE LEVELS
 vavdd avdd 0 {vdd}
@@ -41,10 +42,10 @@ vdiff diff 0 dc 0 ac 1
 einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
 xa1 s1p s1n o1p o1n vcm ib1 high 0 0 high 0 avdd 0 ota
-xcin1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
-xcin1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
-xcf1p s1p o1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
-xcf1n s1n o1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
+xcin1p inp s1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1370 m=1370
+xcin1n inn s1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1370 m=1370
+xcf1p s1p o1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=137 m=137
+xcf1n s1n o1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=137 m=137
 rleak1p s1p o1n {leak_ohms}
 rleak1n s1n o1p {leak_ohms}
 cs1p s1p 0 0.1p

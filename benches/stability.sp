@@ -32,10 +32,10 @@ vtg1p ng1p og1p dc 0 ac 1
 vtg1n ng1n og1n dc 0 ac 1 180
 itg1p 0 ng1p dc 0 ac 0
 itg1n 0 ng1n dc 0 ac 0 180
-xcing1p sg1p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
-xcing1n sg1n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
-xcfg1p sg1n ng1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
-xcfg1n sg1p ng1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
+xcing1p sg1p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1370 m=1370
+xcing1n sg1n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1370 m=1370
+xcfg1p sg1n ng1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=137 m=137
+xcfg1n sg1p ng1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=137 m=137
 rlkg1p sg1n ng1p 1g
 rlkg1n sg1p ng1n 1g
 csg1p sg1p 0 0.1p
@@ -54,10 +54,10 @@ vtg2p ng2p og2p dc 0 ac 1
 vtg2n ng2n og2n dc 0 ac 1 180
 itg2p 0 ng2p dc 0 ac 0
 itg2n 0 ng2n dc 0 ac 0 180
-xcing2p sg2p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
-xcing2n sg2n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1100 m=1100
-xcfg2p sg2n ng2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
-xcfg2n sg2p ng2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=110 m=110
+xcing2p sg2p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1370 m=1370
+xcing2n sg2n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1370 m=1370
+xcfg2p sg2n ng2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=137 m=137
+xcfg2n sg2p ng2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=137 m=137
 rlkg2p sg2n ng2p 1g
 rlkg2n sg2p ng2n 1g
 csg2p sg2p 0 0.1p

@@ -2,7 +2,7 @@ clutchband wake-up over a duty cycle and active power, whole circuit
 
 * First wake, RUN with a near-full-scale 1 kHz tone, en falling inside the first leak event after
 * t_arm (the tone at 54 to 71 degrees, 0.8 to 0.95 of its peak), the tone removed, and a second
-* wake after 20 us off. The final output is fitted over the last 200 us, and each wake is judged
+* wake after 20 us off. The final output is fitted over the last 250 us, and each wake is judged
 * against it: the first up to the tone's start, the second to the end of the record.
 .param hp_code = 8
 .param lp_code = 8
@@ -26,7 +26,7 @@ btone tone 0 v = {tone_amp} * (time > {t_tone}) * (v(trip) < 0.5) * sin(6.283185
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 620u
+tran 200n 680u
 let clk = v(clk)
 let en = v(en_raw)
 let ready = v(ready)

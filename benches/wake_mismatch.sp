@@ -1,9 +1,9 @@
 clutchband wake-up with mismatch and no tone, whole circuit
 
 * The wake-up alone, for the mismatch runs at the corners and at other codes that CI does not
-* make. The final value is fitted over the last 200 us as in the mismatch bench, with the 637 us
-* leak exponential of code 8. At other codes that exponential is only a shape for a residue, which
-* a wake settled at ready does not have.
+* make. The record and the final value's fit over its last 350 us are those of the mismatch bench
+* before its tone, with the 637 us leak exponential of code 8. At other codes that exponential is
+* only a shape for a residue, which a wake settled at ready does not have.
 .param hp_code = 8
 .param lp_code = 8
 .param t_en = 2u
@@ -22,7 +22,7 @@ vtone tone 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 200n 300u
+tran 200n 600u
 let clk = v(clk)
 let en = v(en_raw)
 let ready = v(ready)

@@ -382,3 +382,20 @@ Biquad release
   55 us at code 15 before ready. Ready moves from about 63 us to about 75 us at tt. The biquad's
   per-unit slices keep the return to the pin code free of a step.
 
+Wake windows
+------------
+
+- Failure: with the wake settling at ready, the mismatch bench's record before its tone was cut
+  from 600 to 310 us, with the final value fitted over its last 200 us, and the wake-only deck of
+  make mismatch-corners took the same 300 us. At ss_cold its first six seeds read wake-ups of 74.7
+  us in four and 99.3 and 296 us in two (design run, stopped and not recorded).
+- Cause. The fit takes an offset and the 637 us leak exponential over whole leak periods. From
+  110 us on, the biquad's own 45 us tail is still in the record, and the fit took it for the start
+  of a slow residue: in seed 4 it put the final value at -18.68 mV while the output sat at -20.78
+  mV, flat within 0.03 mV over the last 90 us. Read by hand against its last leak period, every
+  one of the six seeds was within 0.8 mV of its final value from ready on. The bench had met the
+  same failure before, in attempt 3 above.
+- Fix. The mismatch bench keeps its 600 us record before the tone and its fit over the last
+  350 us, the duty-cycle bench its 680 us record and 250 us fit, and the wake-only deck has a
+  600 us record. Only the gain record was shortened, to 0.80 ms, by starting its tone at 91 us.
+

@@ -525,9 +525,11 @@ failing cases through them by calculation and with scratch runs of one leak unit
    * - RV39
      - CI does not fit a machine of 2 cores: about 400 CPU-minutes against 120 minutes.
      - serious
-     - Partly taken: the wake settles at ready, so the mismatch record fell from 1.31 to 1.02 ms,
-       the gain record from 0.84 to 0.80 ms and the duty-cycle record from 0.68 to 0.62 ms. No
-       option set cut the cost per clock without moving the output (``make cost``).
+     - Partly taken: the gain record fell from 0.84 to 0.80 ms. Shorter mismatch and duty-cycle
+       records misread the biquad's tail as a slow residue and were put back (design notes, wake
+       windows). Of the option sets of ``make cost``, only xtrtol = 14 was cheaper (31% fewer
+       iterations) without moving the output by more than 5 uV over 80 us; it was not adopted
+       without a full-length comparison.
      - README run times. The two-core run was not made (signoff/pending).
    * - RV40
      - Only the MIM part of the leak follows the cap corners (the unit moves +18% and -19%), and
