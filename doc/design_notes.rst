@@ -338,12 +338,12 @@ Leak equilibrium at the reset state
   hold phase: p2 of a leak event and every clock without one. The leak is written once as the bit
   slice gain_network_leak and instantiated per bit with its weight. The model takes the same
   charge equation.
-- Result, gain stage alone, 8 seeds at tt on the drawn network before the final re-centring of
-  Cf (design run, not a record): slope of RUN minus reset on A1's offset -0.037, wake-up at the
-  ready time in every seed. The RUN level still sits up to 1.6 mV from the reset level, because
-  the reset switches leave a step of about -0.6 mV at their release, the same in every seed, and
-  the connect switches' own charge adds a random part. The records of the final design are
-  doc/runs/stage_wake_tt.txt, stage_wake_ss_cold.txt and stage_wake_ff_hot.txt.
+- Result. Gain stage alone, 16 seeds at tt and at ss_cold (make stage): slope of RUN minus reset
+  on A1's offset -0.032 and -0.039, wake-up at the ready time in all 32 seeds. The RUN level still
+  sits up to 1.87 mV from the reset level, because the reset switches leave a step of about
+  -0.6 mV at their release, the same in every seed, and the connect switches' own charge adds a
+  random part. Whole circuit, CI run of commit 7b13003: wake-up with mismatch 74.68 us, the ready
+  time, in all eight samples at tt, and wakeup_mismatch is met after five attempts.
 
 High-pass corner with the top plate in the leak
 -----------------------------------------------
@@ -379,8 +379,11 @@ Biquad release
   value sigma 8.1 mV over the 16 seeds). At code 15 it decays with 24 us, and the 39 us between
   release and ready left up to a fifth of it.
 - Fix. rst_lp is released one clock into RESET and FAST runs 12 clocks, which gives the biquad
-  55 us at code 15 before ready. Ready moves from about 63 us to about 75 us at tt. The biquad's
+  55 us at code 15 before ready. Ready moves from 63.1 us to 74.68 us after en at tt. The biquad's
   per-unit slices keep the return to the pin code free of a step.
+- Result, make biquad-wake (16 seeds at tt, doc/runs/biquad_wake_tt.txt, which replaced the first
+  record): the output is -1.81 to +1.21 mV from its final value at ready and wakes at the ready
+  time in every seed.
 
 Wake windows
 ------------
@@ -398,4 +401,3 @@ Wake windows
 - Fix. The mismatch bench keeps its 600 us record before the tone and its fit over the last
   350 us, the duty-cycle bench its 680 us record and 250 us fit, and the wake-only deck has a
   600 us record. Only the gain record was shortened, to 0.80 ms, by starting its tone at 91 us.
-

@@ -491,9 +491,11 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - serious
      - Taken: the bottom plate stays on the output and the top plate is held on it whenever it is
        not connected, so an event draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs.
-     - ``make stage`` at tt (doc/runs/stage_wake_tt.txt): slope and largest step printed at the
-       end of the record. Design run of 8 seeds before the final Cf: slope -0.037, largest step
-       1.61 mV, of which about 0.6 mV is a step that the reset switches leave in every seed.
+     - ``make stage`` (doc/runs/stage_wake_tt.txt and stage_wake_ss_cold.txt, 16 seeds each):
+       slope -0.032 at tt and -0.039 at ss_cold, met; largest step 1.87 and 1.59 mV, over the
+       1 mV aim, of which about 0.6 mV is a step that the reset switches leave in every seed.
+       Wake-up at the ready time in all 32 seeds. Row wakeup_mismatch, CI run of commit 7b13003:
+       74.68 us in all eight samples. Met.
    * - RV33
      - Every bit of the biquad's arrays had the same switches and wiring whatever its weight, so
        its equilibrium at code 15 differed from the one at the pin code and lp_sel's return at
@@ -501,8 +503,9 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - serious
      - Taken: each bit is a slice whose switches, gates, wiring and bottom plates scale with its
        weight.
-     - ``make biquad-wake`` (doc/runs/biquad_wake_tt.txt). The first record, with FAST at 8
-       clocks, showed no step at ready but the release transient still running (see RV42).
+     - ``make biquad-wake`` (doc/runs/biquad_wake_tt.txt, FAST at 12 clocks): no step at ready,
+       output -1.81 to +1.21 mV from final at ready, wake-up at the ready time in all 16 seeds.
+       A first record with FAST at 8 clocks (overwritten) reached 90.6 us (RV42). Met.
    * - RV34
      - At hp_code 1 the RUN pole is about 5 ms, so any gap between the code-15 and code-1 levels
        takes milliseconds to leave the 2 mV band.
@@ -514,14 +517,16 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - No mismatch run of the whole circuit at ss_cold or ff_hot, where A1's offset is larger.
      - serious
      - Taken: a wake-only deck (benches/wake_mismatch.sp) and a make target for 8 seeds at each.
-     - ``make mismatch-corners`` (doc/runs/mismatch_wake_corners.txt).
+     - ``make mismatch-corners``: stopped after six ss_cold seeds of a 300 us record whose fit
+       was wrong (design notes, wake windows), and not rerun. Open (signoff/pending).
    * - RV37
      - ``make typ`` looked for lines that begin with a figure's name, while ``signoff sim``
        prints them after the bench and corner, so it failed after 26 minutes.
      - serious
      - Taken: benches/sim_figures.py reads the printed form and fails on a missing, garbled or
        non-finite figure.
-     - tests/test_sim_figures.py: pass. ``make typ`` from a fresh clone: see README.
+     - tests/test_sim_figures.py: pass. ``make typ`` was not run from a fresh clone
+       (signoff/pending).
    * - RV39
      - CI does not fit a machine of 2 cores: about 400 CPU-minutes against 120 minutes.
      - serious
@@ -530,7 +535,9 @@ failing cases through them by calculation and with scratch runs of one leak unit
        windows). Of the option sets of ``make cost``, only xtrtol = 14 was cheaper (31% fewer
        iterations) without moving the output by more than 5 uV over 80 us; it was not adopted
        without a full-length comparison.
-     - README run times. The two-core run was not made (signoff/pending).
+     - CI run of commit 7b13003: 86.3 minutes on 8 cores, shared for part of it, and 549
+       CPU-minutes, so at least 274 minutes on two cores. The two-core run was not made. Open
+       (signoff/pending).
    * - RV40
      - Only the MIM part of the leak follows the cap corners (the unit moves +18% and -19%), and
        with 1 um switches and an 11 um riser the top plate carried 0.72 Cl of other capacitance.
@@ -555,7 +562,8 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - Taken: FAST runs 12 clocks and rst_lp is released one clock into RESET, which gives the
        biquad 55 us at code 15. The mismatch bench judges the output at ready against its final
        value, not RUN minus reset.
-     - Row wakeup_mismatch and ``make mismatch-corners``.
+     - Row wakeup_mismatch, CI run of commit 7b13003: 74.68 us, the ready time, in all eight
+       samples, which leave the band for the last time 9.6 to 73.2 us after en. Met.
    * - RV43
      - The switches' own charge per unit does not average at low codes: the code-1 level differs
        from the code-15 level by about 0.94 mV sigma and settles with 5 ms.

@@ -25,64 +25,70 @@ clock_gen are schematics with estimated wire loads and MIM bottom plates. The bl
 (stability, noise) use the extracted OTA. The model's rows come from the real-number model with
 parameters from block runs at the same corner: the extracted OTA and gain network and the
 schematic biquad network (doc/model.rst). Every figure in the table is from the "CI run": the
-whole `.ci/run` on a clean clone of commit 6a69cb8, 2026-12-21, which passed (signoff/pending lists
-what is open). Its sign-off verdict for clutchband was SIGNOFF OPEN, with wakeup_mismatch the one
-row missed; ota and gain_network were SIGNOFF PASS. A range gives the least and greatest value over
-the row's corners or samples. doc/datasheet.md carries the same record with margins.
+whole `.ci/run` on a clean clone of commit 7b13003, 2026-12-21 (signoff/pending lists what is
+open). Every row of clutchband was met in it. A range gives the least and greatest value over the
+row's corners or samples. doc/datasheet.md carries the same record with margins.
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| gain_typical | >= 19.2 and <= 20.2 dB | 19.66 | tt | met | CI run, extracted core |
-| gain | >= 19.2 and <= 20.2 dB | 19.62 to 19.66 | ff_hot, ss_cold, tt | met | CI run, extracted core |
-| wakeup | <= 100 us | 86.25 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
-| phase_margin_gain_stage | >= 60 deg | 89.54 to 89.65 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| gain_typical | >= 19.2 and <= 20.2 dB | 19.64 | tt | met | CI run, extracted core |
+| gain | >= 19.2 and <= 20.2 dB | 19.62 to 19.64 | ff_hot, ss_cold, tt | met | CI run, extracted core |
+| wakeup | <= 100 us | 74.68 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
+| phase_margin_gain_stage | >= 60 deg | 89.60 to 89.71 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_integrator1 | >= 60 deg | 72.17 to 76.48 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | phase_margin_integrator2 | >= 60 deg | 72.01 to 76.14 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_common_mode | >= 60 deg | 70.98 to 72.40 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_common_mode | >= 60 deg | 70.98 to 73.05 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
 | bias_startup | <= 20 us | 1.055 to 1.445 | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_current | >= 0.1 uA | 0.3976 to 0.6714 | ff_hot, ss_cold, tt | met | CI run, schematic |
-| active_power | <= 80 uW | 45.68 | tt | met | CI run, extracted core |
-| powerdown_current | <= 200 nA | 11.02 | ff_hot | met | CI run, extracted core |
-| noise | <= 50 uV | 27.89 (estimate) | tt | met | CI run, extracted OTA |
-| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.63 to 19.66 | 8 samples at tt | met | CI run, extracted core |
-| wakeup_mismatch | <= 100 us | 86.25 in six samples, 110.8 (sample 8) and 249.7 (sample 6) | 8 samples at tt | unmet | CI run, extracted core |
-| highpass_corner | >= 237.5 and <= 262.5 Hz | 252.0 to 256.3 | ff_hot, ss_cold, tt | met | CI run, model |
-| lowpass_corner | >= 4750 and <= 5250 Hz | 5017.0 to 5054.9 | ff_hot, ss_cold, tt | met | CI run, model |
-| thd (stretch) | <= -55 dB | -66.1 at ff_hot, -72.8 at tt, -79.2 at ss_cold | ff_hot, ss_cold, tt | met | CI run, model |
-| model_agreement | <= 0.3 dB | 0.034 to 0.053 | ff_hot, ss_cold, tt | met | CI run, model against extracted core |
+| active_power | <= 80 uW | 46.55 | tt | met | CI run, extracted core |
+| powerdown_current | <= 200 nA | 16.26 | ff_hot | met | CI run, extracted core |
+| noise | <= 50 uV | 27.61 (estimate) | tt | met | CI run, extracted OTA |
+| gain_mismatch | >= 19.2 and <= 20.2 dB | 19.62 to 19.65 | 8 samples at tt | met | CI run, extracted core |
+| wakeup_mismatch | <= 100 us | 74.68 in all eight samples (the ready time) | 8 samples at tt | met | CI run, extracted core |
+| highpass_corner | >= 237.5 and <= 262.5 Hz | 239.8 to 259.1 | ff_hot, ss_cold, tt | met | CI run, model |
+| lowpass_corner | >= 4750 and <= 5250 Hz | 5016.5 to 5018.0 | ff_hot, ss_cold, tt | met | CI run, model |
+| thd (stretch) | <= -55 dB | -66.2 at ff_hot, -79.1 at ss_cold | ff_hot, ss_cold, tt | met | CI run, model |
+| model_agreement | <= 0.3 dB | 0.002 to 0.051 | ff_hot, ss_cold, tt | met | CI run, model against extracted core |
 | sequencer_bench | <= 0 | 0 failed checks | RTL with the model, no corner | met | CI run, Icarus |
 | sequencer_reset | <= 0 | 0 | RTL, no corner | met | CI run, Icarus on the RTL |
 | sequencer_route | <= 0 | 0 | routed sequencer | met | CI run, OpenROAD flow |
-| sequencer_setup | >= 0 ns | 17.33 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
-| sequencer_hold | >= 0 ns | 0.159 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
+| sequencer_setup | >= 0 ns | 17.37 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
+| sequencer_hold | >= 0 ns | 0.171 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
 
-The duty-cycle wake bench lets en fall inside a leak event under a 1.5 Vpp tone (431 to 439 mV at
-the output when it fell) and wakes a second time 20 us later; both wakes settle at the ready time
-at every corner (86.25 and 85.4 to 85.5 us). The gain is fitted over half a cycle of the 1 kHz tone
-(doc/analysis.rst). The model's 1 kHz gain is 19.62 dB at tt, 19.67 at ss_cold and 19.61 at
-ff_hot, against the transistors' 19.66, 19.62 and 19.66 dB of the same records. The model's OTA
-runs at the bias block's current of each corner (0.40 uA at ss_cold, 0.51 at tt, 0.68 at ff_hot);
-in that run its DC gain was 68.3 to 69.3 dB and its GBW 3.87 to 5.69 MHz, and the extracted Cin/Cf
-9.965 to 9.976. The THD is worst at ff_hot, where the OTA's incremental gain in its
-block run falls fastest with the output level (the fitted vsat is 1.01 V there, against 1.28 V at
-tt and 1.74 V at ss_cold, doc/model.rst); the row is a stretch row and is met there with 11.1 dB to
-spare.
+Each leak unit's bottom plate stays on the output that it leaks to, and its top plate joins the
+summing node in the connect phase and is held on that output at every other time, so the gain
+stage settles where reset leaves it, whatever A1's offset and the code (doc/design_notes.rst,
+leak equilibrium at the reset state). In the CI run all eight mismatch samples are within 2 mV
+of their final values when ready rises, 74.68 us after en; they leave the band for the last time
+9.6 to 73.2 us after en. The gain stage's own records over 16 seeds give a slope of RUN minus
+reset on A1's offset of -0.032 at tt and -0.039 at ss_cold, against 0.99 before, with the
+wake-up at the ready time in all 32 seeds (doc/runs/stage_wake_tt.txt and stage_wake_ss_cold.txt).
+The largest RUN-minus-reset step is 1.87 mV at tt, above the 1 mV aim, because the reset switches
+leave a step of about -0.6 mV in every seed.
 
-The mismatch bench reads the wake-up from a 620 us record before its tone, with the final value
-fitted over the last 350 us as an offset and the 629 us leak exponential. In six samples the output
-is in the band at ready. Sample 8 carries the biquad's 40 us tail and leaves the band at 110.8 us;
-sample 6 carries that tail and a slow FAST-to-RUN gap of about 2 mV that decays with the leak pole,
-and leaves it at 249.7 us. The analysis and the four recorded attempts are in doc/design_notes.rst;
-the row stays unmet.
+The top plate's wiring and switches count in the leak, and only the MIM part of it follows the cap
+corners, so the switches are minimum size and sit beside their units, and Cf and Cin are 137 and
+1370 units (rows of 69 and 68). The corner then spreads by 1.081 between ss_cold and ff_hot in the
+model. Read on the transistors from the gain stage's decay after a step (make hp-corner,
+doc/runs/highpass_corner.txt), it is 250.1, 238.9 and 261.6 Hz at tt, ss_cold and ff_hot, against
+the model's 249.4, 239.8 and 259.1 Hz: within 1% of the model and within the 5% of the
+specification on the transistors too, with 0.6% and 0.3% to spare at the two ends.
+
+The duty-cycle wake bench lets en fall inside a leak event under a 1.5 Vpp tone and wakes a second
+time 20 us later; both wakes settle at the ready time at every corner. The gain is fitted over
+half a cycle of the 1 kHz tone (doc/analysis.rst). The model's 1 kHz gain agrees with the
+transistors' within 0.002 dB at tt, 0.051 dB at ss_cold and 0.021 dB at ff_hot. The THD is worst
+at ff_hot, where the OTA's incremental gain falls fastest with the output level; the row is a
+stretch row and is met there with 11.2 dB to spare.
 
 The drawn blocks have their own configurations, each with one row on the block alone, zero DRC
 errors in the kit's KLayout deck and Magic's full rules, and an LVS match (doc/layout.rst):
 
 | Configuration | Row | Figure | Corners |
 |---|---|---|---|
-| signoff/ota.toml | ota_dc_gain >= 66 dB | 68.5 to 69.1 dB | ss_cold, tt, ff_hot, extracted |
-| signoff/gain_network.toml | cin_over_cf 9.9 to 10.1 | 9.963 to 9.975 | ff_hot, tt, ss_cold, extracted |
+| signoff/ota.toml | ota_dc_gain >= 66 dB | 68.5 to 69.1 dB (68.515 to 69.139) | ss_cold, tt, ff_hot, extracted |
+| signoff/gain_network.toml | cin_over_cf 9.9 to 10.1 | 9.981 to 9.987 | ff_hot, tt, ss_cold, extracted |
 
 Planted faults, each a patch that the sign-off run applies to a copy of the project:
 
@@ -99,39 +105,40 @@ Design-review runs, on the schematic unless the row says otherwise:
 
 | Run | Figure | Corner | Record |
 |---|---|---|---|
+| High-pass corner on the transistors (RV38, RV40) | 250.1, 238.9 and 261.6 Hz, against the model's 249.4, 239.8 and 259.1 Hz | tt, ss_cold, ff_hot | make hp-corner, doc/runs/highpass_corner.txt, extracted core |
+| Gain stage alone, 16 seeds (make stage) | wake-up at the ready time (74.68 us) in every seed; RUN minus reset against A1's offset: slope -0.032, largest 1.87 mV; FAST to RUN gap -0.89 to +0.47 mV; A1 offset sigma 3.77 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
+| The same at ss_cold | wake-up at the ready time in every seed; slope -0.039, largest 1.59 mV; gap -0.58 to +0.56 mV; offset sigma 3.92 mV | ss_cold | doc/runs/stage_wake_ss_cold.txt, extracted core |
+| Biquad alone, 16 seeds (make biquad-wake) | wake-up at the ready time in every seed; output -1.81 to +1.21 mV from final at ready; final value sigma 8.1 mV | tt | doc/runs/biquad_wake_tt.txt, gain network not in the bench |
+| Cost per clock of the whole circuit's first 80 us (make cost) | 5.56 CPU-s a clock with today's options; xtrtol = 14 takes 4.95 with 31% fewer iterations and moves the output by at most 5 uV | tt, nominal and one seed | doc/runs/sim_cost.txt, gain network schematic |
 | Capacitor ratios (DR1) | Cin/Cf = 10, Cl/Cf = 0.075472, G/B = A/B = 0.064516, C/D = F/D = 0.12903 at every corner; unit 9.245, 11.239, 7.517 fF | tt, ss_cold, ff_hot | review, doc/runs/ratios.txt |
 | A2 swing at 1.68 Vpp output (DR2) | A2 peak 0.428 V per side, output 0.433 V | ss_cold | review, doc/runs/swing.txt |
 | Wake-up during a 100 us avdd ramp (DR5) | ready at 140.3 us, no output sample outside 2 mV | ss_cold | review, doc/runs/wake_ramp.txt |
-| Noise parts (noise bench) | gain stage 23.4 uVrms, biquad referred to input 12.4 uVrms | tt | CI run, extracted OTA |
-| Gain stage alone, 16 seeds (stage part of make corners) | wake-up at the ready time in 14 seeds, 171.6 and 217.9 us in seeds 6 and 11; FAST to RUN gap -2.60 to +1.79 mV; A1 offset sigma 2.85 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
-| Its worst seed (11) at the other corners | 74.68 us at ss_cold and 79.0 us at ff_hot; gap -1.75 and -2.04 mV | ss_cold, ff_hot | make stage-worst SAMPLES=11, doc/runs/stage_wake_worst.txt, extracted core |
+| Gain stage's worst seed (11) of the first leak at the other corners | 74.68 us at ss_cold and 79.0 us at ff_hot; gap -1.75 and -2.04 mV | ss_cold, ff_hot | make stage-worst SAMPLES=11, doc/runs/stage_wake_worst.txt, extracted core |
 | Crossed corners: bias, stability, ratios and clock benches | every row met: phase margin at least 69.99 deg (common mode, ff_highrc), non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
 
+The ratio, swing, avdd-ramp, worst-seed and crossed-corner records predate the held leak, the
+resized Cin and Cf and the biquad's bit slices, and were not rerun; the clock bench now checks lkh
+(the hold phase) instead of lk2, and make crossed was not run with it. make stage at ff_hot, make
+mismatch-corners and make code-sweep were not run on the held leak (signoff/pending).
 
-The swing and avdd-ramp runs date from before the leak counter moved into the sequencer and were
-not rerun. The ratio, swing, avdd-ramp, gain-stage and crossed-corner records also predate the
-resize of Cin and Cf to 1100 and 110 units and the redrawn leak wiring, and were not rerun since;
-the model bench prints the drawn network's ratios at each sign-off corner in every CI run
-(Cin/Cf 9.965 to 9.976, Cl/Cf at code 8 0.0759 to 0.0773).
-
-Run times. The CI run took 57.9 minutes on 8 cores (3474 s from clone to the printed pending
-list), under the 75-minute bound and over the 30-minute aim (signoff/pending). The whole-circuit
-transients run without device bypass, with the damped trapezoidal rule and with the extracted core,
-all fourteen at once on the 8 cores, and set the time. In that run each gain transient (0.84 ms)
-took 35 to 38 minutes of wall time before its block runs and model, each duty-cycle wake record
-(0.68 ms) 30 to 32 minutes and each mismatch sample (1.31 ms) 51 to 54 minutes; the spec check took
-3222 s in all. In the same run the model bench took 3.4 to 4.5 minutes a corner, the OpenROAD flow
-6.5 minutes, the sequencer's benches 19 s and the planted faults 123 s. The other block benches
-take seconds, and make layout about 20 seconds. The CI run of commit e886d8a, the same design
-with the OTA benches at a fixed 0.5 uA reference, took 64.2 minutes; that of commit 1e6d9b4, with
-a 1.01 ms mismatch record and no model or flow, 48.2 minutes; before the records were shortened
-and clock_gen lost its 292 latch and counter transistors, the CI run of commit 9a4ab8b took 84
-minutes.
+Run times. The CI run took 86.3 minutes on 8 cores (1:26:16 from the start of `.ci/run` on the
+clean clone to the printed pending list), with 545 CPU-minutes of user time and 3.6 of system
+time (GNU time). For its first 45 minutes it shared the 8 cores with the gain stage's records at
+tt and ss_cold (three to five more ngspice runs), so its wall time alone would be shorter; its CPU
+time puts a two-core run at 274 minutes or more, over the 120-minute bound, and that run was not
+made (signoff/pending). Its spec check took 4846 s and the planted faults 170 s; ota and
+gain_network signed off in under a minute each. The whole-circuit transients set the time: each
+mismatch sample (1.31 ms) took about 45 CPU-minutes and 76 minutes of wall time. The cost bench
+puts the whole circuit at 5.56 CPU-seconds a clock at tt (doc/runs/sim_cost.txt), against about
+4.3 in the CI run of commit 6a69cb8 (25 CPU-minutes a millisecond); the cause of the difference
+was not looked for. The CI run of commit 6a69cb8, with the first leak, took 57.9 minutes on 8
+cores and 402 CPU-minutes.
 
 The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
-no periodic noise analysis: the gain stage in its hold state (23.41 uVrms in the CI run), the kT/C and summing
-node of the first integrator (12.37 uVrms), and A1's wideband output noise as the first integrator
-samples it (8.76 uVrms), each referred to the input (doc/analysis.rst).
+no periodic noise analysis: the gain stage in its hold state, the kT/C and summing node of the
+first integrator, and A1's wideband output noise as the first integrator samples it, each referred
+to the input (doc/analysis.rst). In the CI run the three parts were 23.18, 12.37 and 8.48 uVrms
+(read from the noise bench's log at tt, which the sign-off record does not keep).
 
 ## Pins
 
