@@ -20,10 +20,10 @@ output has settled, so the channel can be duty-cycled.
 ```
  inp/inn --Cin--+--[ OTA A1 ]--+-- mid --[ biquad: A2, A3, G A C F arrays ]-- outp/outn -- SAR 2 pF/side
                 +-- Cf --------+                    ^ lp_sel[3:0], rlp
-                +-- leak array + <- hp_sel[3:0], leak phases lk1, lk2
+                +-- leak array + <- hp_sel[3:0], leak phases lk1 (connect), lkh (hold on the output)
                 +-- reset -----+ <- rhp
  bias (beta multiplier, pd -> bias_ok) --> A1, A2, A3 reference currents
- clock_gen (clk, rst_hp, rst_lp, leak_connect, leak_clear -> p1, p2, early/late, lk1, lk2, rhp, rlp) --> every switch
+ clock_gen (clk, rst_hp, rst_lp, leak_connect, leak_clear -> p1, p2, early/late, lk1, lkh, rhp, rlp) --> every switch
  sequencer (rtl/sequencer.sv: en, clk, bias_ok, hp_code, lp_code -> pd, rst_hp, rst_lp, leak_connect, leak_clear, hp_sel, lp_sel, ready)
 ```
 
@@ -42,7 +42,7 @@ output has settled, so the channel can be duty-cycled.
 
 ## Results
 
-Every figure in the table is from the sign-off run of 6a69cb8, 2026-12-21, which the last section
+Every figure in the table is from the sign-off run of 7b13003, 2026-12-21, which the last section
 describes. A row must hold at every corner or sample listed under Where, and Worst is the figure
 nearest its limit. Margin is the distance of that figure inside the limit, so it is negative for a
 missed row. The last column says what the bench simulated. The core is the OTA and the gain network,
@@ -50,39 +50,40 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 
 | Row | Description | Limit | Worst | Where | Margin | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| `gain_typical` | Gain at 1 kHz at tt, whole circuit | 19.2 to 20.2 dB | 19.657 at tt | tt | 0.457 dB | met | extracted core |
-| `gain` | Gain at 1 kHz, whole circuit | 19.2 to 20.2 dB | 19.624 at ss_cold | tt, ss_cold, ff_hot | 0.424 dB | met | extracted core |
-| `wakeup` | Enable to output within 2 mV of final, 20 mV differential DC input | <= 100 us | 86.255 at tt | tt, ss_cold, ff_hot | 13.7 us | met | extracted core |
-| `phase_margin_gain_stage` | Gain-stage OTA differential loop phase margin, hold phase | >= 60 deg | 89.544 at ff_hot | tt, ss_cold, ff_hot | 29.5 deg | met | extracted OTA, schematic rest |
+| `gain_typical` | Gain at 1 kHz at tt, whole circuit | 19.2 to 20.2 dB | 19.642 at tt | tt | 0.442 dB | met | extracted core |
+| `gain` | Gain at 1 kHz, whole circuit | 19.2 to 20.2 dB | 19.618 at ss_cold | tt, ss_cold, ff_hot | 0.418 dB | met | extracted core |
+| `wakeup` | Enable to output within 2 mV of final, 20 mV differential DC input | <= 100 us | 74.681 at ss_cold | tt, ss_cold, ff_hot | 25.3 us | met | extracted core |
+| `phase_margin_gain_stage` | Gain-stage OTA differential loop phase margin, hold phase | >= 60 deg | 89.597 at ff_hot | tt, ss_cold, ff_hot | 29.6 deg | met | extracted OTA, schematic rest |
 | `phase_margin_integrator1` | First biquad integrator OTA differential loop phase margin, hold phase | >= 60 deg | 72.169 at ff_hot | tt, ss_cold, ff_hot | 12.2 deg | met | extracted OTA, schematic rest |
 | `phase_margin_integrator2` | Second biquad integrator OTA differential loop phase margin, hold phase, SAR load | >= 60 deg | 72.007 at ff_hot | tt, ss_cold, ff_hot | 12 deg | met | extracted OTA, schematic rest |
 | `phase_margin_common_mode` | Worst common-mode feedback loop phase margin of the three OTAs, hold phase | >= 60 deg | 70.983 at tt | tt, ss_cold, ff_hot | 11 deg | met | extracted OTA, schematic rest |
 | `bias_startup` | Beta-multiplier bias, power-down release to reference current within 5% of final | <= 20 us | 1.445 at ss_cold | tt, ss_cold, ff_hot | 18.6 us | met | schematic |
 | `bias_ramp_startup` | Beta-multiplier bias enabled during a 100 us supply ramp, ramp end to within 5% of final | <= 20 us | 0 at tt | tt, ss_cold, ff_hot | 20 us | met | schematic |
 | `bias_current` | Reference current after the supply-ramp start-up, proving the non-zero state | >= 0.1 uA | 0.39761 at ss_cold | tt, ss_cold, ff_hot | 0.298 uA | met | schematic |
-| `active_power` | Active power, avdd plus dvdd, averaged over 16 clocks after ready | <= 80 uW | 45.678 at tt | tt | 34.3 uW | met | extracted core |
-| `powerdown_current` | Power-down avdd current, clock stopped, taken from a transient | <= 200 nA | 11.025 at ff_hot | ff_hot | 189 nA | met | extracted core |
-| `noise` | Input-referred noise, 250 Hz to 5 kHz, estimate from .noise plus kT/C | <= 50 uV | 27.888 at tt | tt | 22.1 uV | met | extracted OTA, schematic rest |
-| `gain_mismatch` | Gain at 1 kHz with mismatch, whole circuit, 8 fixed-seed samples at tt | 19.2 to 20.2 dB | 19.632 at tt sample 4 | 8 samples at tt | 0.432 dB | met | extracted core |
-| `wakeup_mismatch` | Wake-up with mismatch, output within 2 mV of final, 8 fixed-seed samples at tt | <= 100 us | 249.72 at tt sample 6 | 8 samples at tt | -150 us | missed | extracted core |
-| `highpass_corner` | High-pass corner at code 8, untrimmed | 237.5 to 262.5 Hz | 256.33 at ff_hot | tt, ss_cold, ff_hot | 6.17 Hz | met | model |
-| `lowpass_corner` | Low-pass corner at code 8, untrimmed | 4750 to 5250 Hz | 5054.9 at ss_cold | tt, ss_cold, ff_hot | 195 Hz | met | model |
-| `thd` | THD at 1 kHz, 1.6 Vpp differential output | <= -55 dB | -66.128 at ff_hot | tt, ss_cold, ff_hot | 11.1 dB | met (stretch) | model |
-| `model_agreement` | Model against transistors, gain at 1 kHz, absolute difference | <= 0.3 dB | 0.052958 at ff_hot | tt, ss_cold, ff_hot | 0.247 dB | met | model against extracted core |
+| `active_power` | Active power, avdd plus dvdd, averaged over 16 clocks after ready | <= 80 uW | 46.553 at tt | tt | 33.4 uW | met | extracted core |
+| `powerdown_current` | Power-down avdd current, clock stopped, taken from a transient | <= 200 nA | 16.263 at ff_hot | ff_hot | 184 nA | met | extracted core |
+| `noise` | Input-referred noise, 250 Hz to 5 kHz, estimate from .noise plus kT/C | <= 50 uV | 27.613 at tt | tt | 22.4 uV | met | extracted OTA, schematic rest |
+| `gain_mismatch` | Gain at 1 kHz with mismatch, whole circuit, 8 fixed-seed samples at tt | 19.2 to 20.2 dB | 19.623 at tt sample 6 | 8 samples at tt | 0.423 dB | met | extracted core |
+| `wakeup_mismatch` | Wake-up with mismatch, output within 2 mV of final, 8 fixed-seed samples at tt | <= 100 us | 74.681 at tt sample 1 | 8 samples at tt | 25.3 us | met | extracted core |
+| `highpass_corner` | High-pass corner at code 8, untrimmed | 237.5 to 262.5 Hz | 239.8 at ss_cold | tt, ss_cold, ff_hot | 2.3 Hz | met | model |
+| `lowpass_corner` | Low-pass corner at code 8, untrimmed | 4750 to 5250 Hz | 5018 at ss_cold | tt, ss_cold, ff_hot | 232 Hz | met | model |
+| `thd` | THD at 1 kHz, 1.6 Vpp differential output | <= -55 dB | -66.159 at ff_hot | tt, ss_cold, ff_hot | 11.2 dB | met (stretch) | model |
+| `model_agreement` | Model against transistors, gain at 1 kHz, absolute difference | <= 0.3 dB | 0.051183 at ss_cold | tt, ss_cold, ff_hot | 0.249 dB | met | model against extracted core |
 | `sequencer_bench` | Sequencer self-checking bench around the model, failed checks | <= 0 | 0 | no corner (RTL) | 0 | met | RTL |
 | `sequencer_reset` | Sequencer outputs unknown after reset, Icarus | <= 0 | 0 | no corner (RTL) | 0 | met | RTL |
 | `sequencer_route` | Sequencer routed with the stock OpenROAD flow, router violations | <= 0 | 0 | the flow's slow and fast corners | 0 | met | routed sequencer |
-| `sequencer_setup` | Worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 17.33 | the flow's slow and fast corners | 17.3 ns | met | routed sequencer |
-| `sequencer_hold` | Worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.1586 | the flow's slow and fast corners | 0.159 ns | met | routed sequencer |
+| `sequencer_setup` | Worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 17.37 | the flow's slow and fast corners | 17.4 ns | met | routed sequencer |
+| `sequencer_hold` | Worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.1706 | the flow's slow and fast corners | 0.171 ns | met | routed sequencer |
 
 ## Frequency response
 
 ![Frequency response](datasheet_response.png)
 
-Frequency response of the model at tt, its parameters from the block runs of 1579a5d (extracted OTA
-and gain network, schematic biquad network and bias). The high-pass is vmid over vin against the
-stage gain, which is measured with the leak held off, and the low-pass is vout over vmid against the
-biquad's DC gain. The crosses mark the corners that the model's own search gives at each code.
+Frequency response of the model at tt, its parameters from the block runs of 8a29269 with
+uncommitted changes (extracted OTA and gain network, schematic biquad network and bias). The
+high-pass is vmid over vin against the stage gain, which is measured with the leak held off, and the
+low-pass is vout over vmid against the biquad's DC gain. The crosses mark the corners that the
+model's own search gives at each code.
 
 ## Wake-up
 
@@ -99,7 +100,7 @@ time is the later of ready and the last sample outside the band.
 ![Gain with mismatch](datasheet_mismatch.png)
 
 Gain at 1 kHz of the whole circuit in each fixed-seed mismatch sample of the sign-off run of
-6a69cb8, 2026-12-21, on transistors with the extracted core, 8 samples at tt, with the row's limits
+7b13003, 2026-12-21, on transistors with the extracted core, 8 samples at tt, with the row's limits
 dashed.
 
 ## Layout
@@ -119,8 +120,7 @@ and the two leak rows lie on the centre line of the band.
 
 ## Record
 
-The results table comes from `signoff run signoff/clutchband.toml`, run on commit 6a69cb8 (a clean
-tree) and dated 2026-12-21 07:54 UTC. Its verdict was `SIGNOFF OPEN clutchband (not signed off)`.
-Only a run whose verdict is SIGNOFF PASS is signed off. The frequency response is not part of the
-record. It is simulated each time the datasheet is generated, from the block runs of the tree at
-hand.
+The results table comes from `signoff run signoff/clutchband.toml`, run on commit 7b13003 (a clean
+tree) and dated 2026-12-21 15:51 UTC. Its verdict was `SIGNOFF PASS clutchband`. The frequency
+response is not part of the record. It is simulated each time the datasheet is generated, from the
+block runs of the tree at hand.
