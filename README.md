@@ -108,6 +108,7 @@ Design-review runs, on the schematic unless the row says otherwise:
 | High-pass corner on the transistors (RV38, RV40) | 250.1, 238.9 and 261.6 Hz, against the model's 249.4, 239.8 and 259.1 Hz | tt, ss_cold, ff_hot | make hp-corner, doc/runs/highpass_corner.txt, extracted core |
 | Gain stage alone, 16 seeds (make stage) | wake-up at the ready time (74.68 us) in every seed; RUN minus reset against A1's offset: slope -0.032, largest 1.87 mV; FAST to RUN gap -0.89 to +0.47 mV; A1 offset sigma 3.77 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
 | The same at ss_cold | wake-up at the ready time in every seed; slope -0.039, largest 1.59 mV; gap -0.58 to +0.56 mV; offset sigma 3.92 mV | ss_cold | doc/runs/stage_wake_ss_cold.txt, extracted core |
+| The same at ff_hot | wake-up at the ready time in every seed; slope -0.039, largest 2.36 mV; gap -1.06 to +0.49 mV; offset sigma 3.69 mV | ff_hot | doc/runs/stage_wake_ff_hot.txt, extracted core |
 | Biquad alone, 16 seeds (make biquad-wake) | wake-up at the ready time in every seed; output -1.81 to +1.21 mV from final at ready; final value sigma 8.1 mV | tt | doc/runs/biquad_wake_tt.txt, gain network not in the bench |
 | Cost per clock of the whole circuit's first 80 us (make cost) | 5.56 CPU-s a clock with today's options; xtrtol = 14 takes 4.95 with 31% fewer iterations and moves the output by at most 5 uV | tt, nominal and one seed | doc/runs/sim_cost.txt, gain network schematic |
 | Capacitor ratios (DR1) | Cin/Cf = 10, Cl/Cf = 0.075472, G/B = A/B = 0.064516, C/D = F/D = 0.12903 at every corner; unit 9.245, 11.239, 7.517 fF | tt, ss_cold, ff_hot | review, doc/runs/ratios.txt |
@@ -118,8 +119,8 @@ Design-review runs, on the schematic unless the row says otherwise:
 
 The ratio, swing, avdd-ramp, worst-seed and crossed-corner records predate the held leak, the
 resized Cin and Cf and the biquad's bit slices, and were not rerun; the clock bench now checks lkh
-(the hold phase) instead of lk2, and make crossed was not run with it. make stage at ff_hot, make
-mismatch-corners and make code-sweep were not run on the held leak (signoff/pending).
+(the hold phase) instead of lk2, and make crossed was not run with it. make mismatch-corners and
+make code-sweep were not run on the held leak (signoff/pending).
 
 Run times. The CI run took 86.3 minutes on 8 cores (1:26:16 from the start of `.ci/run` on the
 clean clone to the printed pending list), with 545 CPU-minutes of user time and 3.6 of system
