@@ -491,10 +491,10 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - serious
      - Taken: the bottom plate stays on the output and the top plate is held on it whenever it is
        not connected, so an event draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs.
-     - ``make stage`` (doc/runs/stage_wake_tt.txt and stage_wake_ss_cold.txt, 16 seeds each):
-       slope -0.032 at tt and -0.039 at ss_cold, met; largest step 1.87 and 1.59 mV, over the
-       1 mV aim, of which about 0.6 mV is a step that the reset switches leave in every seed.
-       Wake-up at the ready time in all 32 seeds. Row wakeup_mismatch, CI run of commit 7b13003:
+     - ``make stage`` (doc/runs/stage_wake_tt.txt, stage_wake_ss_cold.txt and
+       stage_wake_ff_hot.txt, 16 seeds each): slope -0.032, -0.039 and -0.039, met; largest step
+       1.87, 1.59 and 2.36 mV, over the 1 mV aim, of which about 0.6 mV is a step that the reset
+       switches leave in every seed. Wake-up at the ready time in all 48 seeds. Row wakeup_mismatch, CI run of commit 7b13003:
        74.68 us in all eight samples. Met.
    * - RV33
      - Every bit of the biquad's arrays had the same switches and wiring whatever its weight, so
