@@ -3,9 +3,10 @@
 
 The extracted netlist keeps every finger and every MIM unit as its own device, which costs the
 whole-circuit transient one device evaluation each. Fingers with the same nets, model and size
-become one instance with m = mult = N (the kit scales mismatch by 1/sqrt(mult)), their junction
-areas and perimeters averaged so that the totals stay. Capacitors between the same two nets are
-summed. A MIM unit with both plates on one net (a dummy) is dropped.
+become one instance with m = mult = N (the kit scales mismatch by 1/sqrt(mult)), with each
+node's junction area and perimeter averaged over the fingers, so that every node keeps its total.
+Capacitors between the same two nets are summed. A MIM unit with both plates on one net (a dummy)
+is dropped.
 """
 
 import argparse
@@ -51,6 +52,12 @@ def merge(lines):
             elif "fet" in model:
                 drain, gate, source, bulk = nets
                 first, second = sorted((drain, source))
+
+                # Magic writes a finger's drain and source in either order, so its junctions
+                # follow its nets into the merged order before they are averaged.
+                if drain != first:
+                    sizes = {**sizes, "ad": sizes.get("as", 0), "pd": sizes.get("ps", 0),
+                             "as": sizes.get("ad", 0), "ps": sizes.get("pd", 0)}
                 key = (model, first, gate, second, bulk, sizes["w"], sizes["l"])
                 devices.setdefault(key, []).append(sizes)
             else:

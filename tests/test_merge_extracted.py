@@ -31,8 +31,30 @@ def test_parallel_fingers_become_one_multiplied_instance_with_the_same_junction_
     assert len(fets) == 2
     pair = next(line for line in fets if "w=1 " in line)
     assert "mult=2 m=2" in pair
-    assert "ad=0.235" in pair and "as=0.235" in pair
+    assert "ad=0.29 pd=2.58 as=0.18 ps=1.36" in pair
     assert "w=2 " in next(line for line in fets if "mult=1" in line)
+
+
+def test_each_node_keeps_its_own_junction_whichever_order_the_fingers_come_in():
+    # A leak switch as Magic writes it: a small junction on the top plate, a large one on the
+    # summing node, with drain and source in either order.
+    text = """.subckt leak top sum on vss
+X0 top on sum vss sky130_fd_pr__nfet_01v8 ad=0.0756 pd=0.78 as=0.4158 ps=2.82 w=0.42 l=0.15
+X1 sum on top vss sky130_fd_pr__nfet_01v8 ad=0.4158 pd=2.82 as=0.0756 ps=0.78 w=0.42 l=0.15
+X2 sum on top vss sky130_fd_pr__nfet_01v8 ad=0.4158 pd=2.82 as=0.0756 ps=0.78 w=0.42 l=0.15
+.ends leak
+"""
+    for order in (text, text.replace("X0 top on sum", "X9 top on sum").replace("X1 sum", "X0 sum")):
+        line = next(line for line in merged(order) if "nfet" in line)
+        words = dict(word.split("=") for word in line.split() if "=" in word)
+        nets = line.split()[1:4]
+        top_side = "d" if nets[0] == "top" else "s"
+        sum_side = "s" if top_side == "d" else "d"
+        assert float(words[f"a{top_side}"]) == pytest.approx(0.0756)
+        assert float(words[f"p{top_side}"]) == pytest.approx(0.78)
+        assert float(words[f"a{sum_side}"]) == pytest.approx(0.4158)
+        assert float(words[f"p{sum_side}"]) == pytest.approx(2.82)
+        assert "mult=3 m=3" in line
 
 
 def test_mim_units_merge_by_plate_order_and_dummies_are_dropped():
