@@ -340,7 +340,7 @@ Leak equilibrium at the reset state
   charge equation.
 - Result. Gain stage alone, 16 seeds at tt and at ss_cold (make stage): slope of RUN minus reset
   on A1's offset -0.032 and -0.039, wake-up at the ready time in all 32 seeds. The RUN level still
-  sits up to 1.87 mV from the reset level, because the reset switches leave a step of about
+  sat up to 1.87 mV from the reset level, because the reset switches leave a step of about
   -0.6 mV at their release, the same in every seed, and the connect switches' own charge adds a
   random part. Whole circuit, CI run of commit 7b13003: wake-up with mismatch 74.68 us, the ready
   time, in all eight samples at tt, and wakeup_mismatch is met after five attempts.
@@ -361,12 +361,40 @@ High-pass corner with the top plate in the leak
 - Fix, in three steps. The connect switch is one 0.42 um NMOS, since the summing node sits at
   vcm where an NMOS alone conducts at ss, 1.62 V, and the clear switch a 0.42 um transmission
   gate, which took the schematic's share to 0.13 Cl. Each unit's switches sit right beside it,
-  with a 1.8 um strap in place of the riser, which took the drawn share to 0.23 Cl at tt and the
-  spread from 1.119 to 1.081 (ff_hot over ss_cold). Cf and Cin grew to 137 and 1370 units (rows of 69 and 68),
-  which centres the corner over the three corners.
-- What is left. The spread of 1.081 leaves the corner about 1% from either limit. The rest is
-  the three switches and about 0.9 fF a unit of wiring to ground, and a further cut needs the
-  PMOS and NMOS rows side by side under the units.
+  with a 1.8 um strap in place of the riser, and Cf and Cin grew to 137 and 1370 units (rows of
+  69 and 68). Read through the faulty extraction merge of the next entry, these steps took the
+  model's spread from 1.119 to 1.081 (ff_hot over ss_cold) and seemed to centre the corner.
+- What is left. On the corrected extraction the drawn share is 0.18 Cl at tt (0.15 to 0.22 over
+  the corners) and the spread is 1.081 in the model and 1.095 on the transistors. The rest is the
+  three switches and about 0.9 fF a unit of wiring to ground, and a further cut needs the PMOS and
+  NMOS rows side by side under the units.
+
+High-pass corner on the corrected extraction merge
+--------------------------------------------------
+
+- Failure: once the extraction merge kept each node's own junctions, the high-pass corner at
+  code 8 and ss_cold read 231.04 Hz on the transistors (bench stage_corner) and 231.84 Hz in the
+  model, under the 237.5 Hz limit. At tt and ff_hot the transistors read 241.62 and 253.28 Hz.
+- Cause. ``layout/merge_extracted.py`` averaged each finger's ad, as, pd and ps as written, and
+  Magic writes the leak switches with drain and source in either order. Each switch has
+  0.0756 um² of diffusion on the top plate and 0.4158 um² on the summing node or output, so the
+  merge put 0.2457 um² on both sides and the NMOS junctions on every top plate grew 3.25 times.
+  That junction counts in the leak in full, so every bench on the merged gain network put the
+  corner about 3% high, and Cf had been centred on those figures. The merge's unit test asserted
+  the averaged value.
+- Fix. The merge swaps a finger's junctions into the merged order before averaging, and its tests
+  take fingers in both orders with unequal junctions. The corner is re-centred by the leak unit,
+  not by Cf, because one unit of Cf moves it by about 0.7% while the transistors leave less than
+  that at either end. A first trial lengthened the leak unit to 2 x 2.09 um, which centred the
+  corner but moved its 1/w + 1/l off the unit's, so its edge term no longer followed Cf's over
+  the cap corners. The leak unit is now 1.675 x 2.48 um, with 3.8% more MIM than the 2 x 2 um
+  unit and the same 1/w + 1/l within 0.03%. The leak row moved 0.15 um towards the centre line
+  and its ring row 0.39 um further in to keep the kit's MIM spacings.
+- Result, make hp-corner (doc/runs/highpass_corner.txt): 249.42, 238.67 and 261.28 Hz at tt,
+  ss_cold and ff_hot on the transistors, 0.49% above the lower limit and 0.46% below the upper
+  one, and 249.01, 239.57 and 258.95 Hz in the model. Because the model spreads less than the
+  transistors, the project's row highpass_corner_transistors holds the transistors to the same
+  limits at every corner.
 
 Biquad release
 --------------

@@ -22,11 +22,13 @@ means the last whole ``signoff run`` of CI, whose figures the README lists.
      - The MIM edge term moves a 2 x 2 um unit 9% more than a 10 x 10 um one, so Cin/Cf falls 6.6%
        at ss_cold and rises 7.4% at ff_hot (gain 19.10 and 20.3 dB).
      - serious
-     - Every ratio-setting capacitor is built from 2 x 2 um units.
-     - ``make review`` prints the ratios (doc/runs/ratios.txt): Cin/Cf = 10, Cl/Cf = 0.075472,
-       G/B = A/B = 0.064516, C/D = F/D = 0.12903 at tt, ss_cold and ff_hot alike, while the unit moves
-       from 9.245 fF to 11.239 and 7.517 fF. tests/test_netlists.py holds every network MIM to the
-       unit. Gain row in the sign-off run: 19.61 dB at tt, 19.90 dB at ss_cold and 19.71 dB at ff_hot. Met.
+     - Every ratio-setting capacitor is built from units with 1/w + 1/l = 1 um⁻¹: 2 x 2 um, and
+       1.675 x 2.48 um for the leak (RV46).
+     - ``make review`` prints the ratios (doc/runs/ratios.txt, before the leak unit changed):
+       Cin/Cf = 10, Cl/Cf = 0.075472, G/B = A/B = 0.064516, C/D = F/D = 0.12903 at tt, ss_cold and
+       ff_hot alike, while the unit moves from 9.245 fF to 11.239 and 7.517 fF.
+       tests/test_netlists.py holds the biquad's MIMs to the unit and the leak unit to its
+       1/w + 1/l. Gain row in the sign-off run: 19.61 dB at tt, 19.90 dB at ss_cold and 19.71 dB at ff_hot. Met.
    * - DR2
      - F = 11.3 Cu cannot be made from whole units, and it would make A2 swing 1.43 times the output,
        beyond +-0.4 V per side at 1.62 V.
@@ -492,8 +494,8 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - Taken: the bottom plate stays on the output and the top plate is held on it whenever it is
        not connected, so an event draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs.
      - ``make stage`` (doc/runs/stage_wake_tt.txt, stage_wake_ss_cold.txt and
-       stage_wake_ff_hot.txt, 16 seeds each): slope -0.032, -0.039 and -0.039, met; largest step
-       1.87, 1.59 and 2.36 mV, over the 1 mV aim, of which about 0.6 mV is a step that the reset
+       stage_wake_ff_hot.txt, 16 seeds each): slope -0.047, 0.001 and -0.067, met; largest step
+       1.84, 1.08 and 2.26 mV, over the 1 mV aim, of which about 0.6 mV is a step that the reset
        switches leave in every seed. Wake-up at the ready time in all 48 seeds. Row wakeup_mismatch, CI run of commit 7b13003:
        74.68 us in all eight samples. Met.
    * - RV33
@@ -544,10 +546,10 @@ failing cases through them by calculation and with scratch runs of one leak unit
        The model's corner then spread from 239.7 to 268.2 Hz, which no Cf can centre in 5%.
      - serious
      - Taken: minimum switches (NMOS alone on the summing side), each unit's switches beside it,
-       Cf and Cin at 137 and 1370 units.
-     - ``make hp-corner`` (doc/runs/highpass_corner.txt): model 249.4, 239.8 and 259.1 Hz,
-       transistors 250.1, 238.9 and 261.6 Hz at tt, ss_cold and ff_hot. Met, 0.4% from the upper
-       limit on the transistors at ff_hot.
+       Cf and Cin at 137 and 1370 units, leak units of 1.675 x 2.48 um (RV46).
+     - ``make hp-corner`` (doc/runs/highpass_corner.txt): model 249.01, 239.57 and 258.95 Hz,
+       transistors 249.42, 238.67 and 261.28 Hz at tt, ss_cold and ff_hot. Met, 0.46% from the
+       upper limit on the transistors at ff_hot.
    * - RV41
      - An NMOS-only connect switch driven from dvdd stops conducting above vcm when dvdd is below
        avdd.
@@ -588,6 +590,12 @@ failing cases through them by calculation and with scratch runs of one leak unit
        gain-stage deck at ff_hot with 1 ns steps: at the end of a leak event leak_connect fell
        1.9 ns after the clk edge and p2 6.5 ns after it, and lkh stayed at 1.98 V. Row
        powerdown_current.
+   * - RV46
+     - The merge averaged junctions of fingers written in either order, tripling each top plate's
+       NMOS junction. Corrected, the corner read 231 Hz at ss_cold.
+     - serious
+     - Junctions follow their nodes, and the leak unit is 1.675 x 2.48 um.
+     - tests/test_merge_extracted.py; row highpass_corner_transistors.
 
 Changes reviewed
 ----------------
@@ -623,6 +631,8 @@ Changes reviewed
 - Each leak unit's bottom plate stays on its output, and its top plate joins the summing node in
   the connect phase and is held on the output at every other time by lkh, rhp or its bit being
   off. Minimum switches sit beside each unit, and Cf and Cin are 137 and 1370 units (RV32, RV40).
+- The leak unit is 1.675 x 2.48 um, with the 2 x 2 um unit's 1/w + 1/l and 3.8% more MIM, which
+  centres the high-pass corner on the corrected extraction merge (RV46).
 - The biquad's arrays are bit slices scaled with their weight (RV33).
 - FAST runs 12 clocks and rst_lp is released one clock into RESET (RV42).
 

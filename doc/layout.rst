@@ -167,9 +167,9 @@ field above and below it:
   and the rows are 3.48 um apart, which leaves the 1.2 um between bottom plates that the kit asks
   for.
 - Each side has one Cf row and ten Cin rows in either half, so Cf is 69 + 68 = 137 units a side
-  and Cin 1370, exactly ten times Cf. Whole rows would step Cf by two units, and neither step
-  keeps the high-pass corner within its limits at every corner. At 138 units it falls 0.15% below
-  its lower limit at ss_cold, and at 136 units it rises 0.4% above its upper limit at ff_hot.
+  and Cin 1370, exactly ten times Cf. The high-pass corner is centred by the size of the leak
+  unit rather than by Cf, because one unit of Cf moves the corner by about 0.7% and the
+  transistors leave less than that at either end (Unit choice, below).
 - ``UPPER_TRIM`` (1) is the number of units left out of every row of the upper half, and 0 gives
   whole rows. ``ROW_UNITS`` and ``UPPER_TRIM`` can be changed alone, since the ring and the side
   buses follow them, but xcfp/xcfn (2 x ``ROW_UNITS`` - ``UPPER_TRIM`` units) and xcinp/xcinn
@@ -184,10 +184,10 @@ field above and below it:
   (clear0b to clear3b and rhpb), the PMOS row, the four top-plate buses, the NMOS row, the NMOS
   channel (connect0 to connect3, clear0 to clear3, rhp, then out, vss and sum) and the ptap strip.
   The ntap is tied straight to the avdd track and the ptap to the vss bus.
-- The leak row of each side lies over its PMOS gate channel, 9.34 um from the centre line, with
-  every unit in line with its own switch slice on the same 3.48 um pitch and 1 um from its PMOS
-  row. Its ring row of dummies
-  sits one row pitch further in, and the strip between the two ring rows is empty.
+- The leak row of each side lies over its PMOS gate channel, 9.19 um from the centre line, with
+  every unit in line with its own switch slice on the same 3.48 um pitch and 0.9 um from its PMOS
+  row. Its ring row of 2 x 2 um dummies sits 3.72 um further in, which leaves the 1.2 um between
+  bottom plates, and the strip between the two ring rows is empty.
 - Each of the 15 units of a leak row has a met3 bottom plate of its own, and the plates are
   joined by a 0.4 um met3 neck along the row's inner edge. The plate is the output that the row
   leaks to (outn for P, outp for N) and reaches the out bus on a met3 riser just left of the
@@ -219,8 +219,9 @@ every unit:
 - The met4 over a leak unit is 1.4 x 1.4 um, just enough for its via3 array, so the MIM's own
   capm edge is the only part of the top plate near the bottom plate's rim.
 - The top plate drops on a 0.34 um met4 strap straight from the unit to a via stack just beyond
-  the PMOS row, about 1.8 um of met4 outside the MIM. Beyond the bottom plate's rim nothing on met3 lies under the strap, and
-  the stack's met3 pad sits 1.43 um from the MIM, beyond the 1.34 um that the kit asks for.
+  the PMOS row, about 1.8 um of met4 outside the MIM. Beyond the bottom plate's rim nothing on
+  met3 lies under the strap, and the stack's met3 pad sits 1.34 um from the MIM, the least that
+  the kit allows.
 - The stack meets the met1 top column, which starts on the PMOS top contact and crosses the four
   top-plate buses to the NMOS top contact. Only the column's ends are 0.26 um wide, and it is
   0.14 um wide in between.
@@ -261,7 +262,7 @@ Matching
   on both sides. With ``UPPER_TRIM`` = 0 they share one centroid again.
 - Each leak bit is symmetric about the vertical axis (bit 0 at the centre, bit 1 at ±1, bit 2 at
   ±2 and ±3, bit 3 at ±4 to ±7 slice pitches), so every leak bit of a side shares one centroid
-  with the others and with Cin and Cf in x. In y the leak row lies 7.6 um further out than the centroid
+  with the others and with Cin and Cf in x. In y the leak row lies 7.45 um further out than the centroid
   of Cin and Cf, which was the price of bringing the switches under the units.
 - Within a field half every Cin and Cf row is the same row with the same exits, and Cin and Cf
   of a side both take half their rows from each half. The wiring between the plates of a row
@@ -278,11 +279,16 @@ column away from its out columns.
 Unit choice
 -----------
 
-Cin and Cf are built from the same 2 x 2 um unit as the leak array, so every ratio keeps
-1/w + 1/l = 1 um⁻¹ and no strips were used. The extracted netlist carries every unit and every
-switch finger as an instance of its own, which is what a mismatch run needs. It costs simulation
-time, and ``layout/merge_extracted.py`` merges the MIM units into one instance per capacitor for
-the whole-circuit benches.
+Cin and Cf are built from the 2 x 2 um unit. Each leak unit is 1.675 x 2.48 um, with 3.8% more
+MIM than the unit and the same 1/w + 1/l = 1 um⁻¹ within 0.03%, so the kit's edge term moves Cl
+and Cf alike over the cap corners. Its size centres the high-pass corner, since the top plate's
+parasitic adds to the leak and a step of one unit of Cf is coarser than the margin that the
+transistors leave. No strips were used.
+
+The extracted netlist carries every unit and every switch finger as an instance of its own, which
+is what a mismatch run needs. It costs simulation time, and ``layout/merge_extracted.py`` merges
+the MIM units into one instance per capacitor, and the fingers of each device into one instance
+with each node's own junction area and perimeter, for the whole-circuit benches.
 
 Verification
 ------------
@@ -305,7 +311,7 @@ its output), and reads the differential gain at 10 kHz.
    * - LVS
      - 115 devices and 54 nets on either side, matched uniquely, dummies dropped
    * - Extracted wiring
-     - 3,731 fF in total, capacitance only
+     - 3,735 fF in total, capacitance only
    * - Cin/Cf, tt
      - 9.984
    * - Cin/Cf, ss_cold
@@ -333,34 +339,34 @@ sides agree to the last digit shown. The last column but one holds vss, avdd and
      - Total (fF a unit)
    * - 0 (1)
      - 0.04
-     - 0.66
-     - 1.08
-     - 0.60
-     - 2.38
+     - 0.72
+     - 1.09
+     - 0.59
+     - 2.43
    * - 1 (2)
      - 0.04
-     - 0.66
-     - 0.99
-     - 0.61
-     - 2.30
+     - 0.72
+     - 1.00
+     - 0.60
+     - 2.36
    * - 2 (4)
      - 0.07
-     - 0.69
+     - 0.74
      - 0.47
-     - 0.79
-     - 2.01
+     - 0.78
+     - 2.06
    * - 3 (8)
      - 0.04
-     - 0.70
+     - 0.76
      - 0.19
-     - 0.87
-     - 1.80
+     - 0.86
+     - 1.85
 
 The previous drawing, with the leak row at the centre line and an 11 um met4 riser from each unit
-across the ring row and the PMOS gate channel, had 3.3 to 4.1 fF a unit. Of bit 3's 0.87 fF to
-everything else, 0.50 fF goes to vss, 0.19 fF to avdd and 0.12 fF to clear3b. About 0.45 fF of
-the output part is the MIM's own edge over the rim of its bottom plate, which a Cf unit carries
-as well (the outn-to-sump wiring comes to about 0.55 fF per Cf unit). The bus that lies next to the NMOS row
+across the ring row and the PMOS gate channel, had 3.3 to 4.1 fF a unit. Of bit 3's 0.86 fF to
+everything else, 0.50 fF goes to vss, 0.19 fF to avdd and 0.12 fF to clear3b. Much of the output
+part is the MIM's own edge over the rim of its bottom plate, which a Cf unit carries as well (the
+outn-to-sump wiring comes to about 0.55 fF per Cf unit). The bus that lies next to the NMOS row
 (bit 2's) picks up 0.03 fF a unit more from the summing node than the others. Coupling between
 the bits comes from neighbouring units, straps and columns 3.48 um apart and from neighbouring
 buses, and at code 8 it counts as leak to the output.
@@ -377,28 +383,28 @@ not in cpt_over_cl. At tt:
      - cl_over_cf per unit
      - cpt_over_cl
    * - 1
-     - 0.00817
-     - 0.00817
-     - 0.189
+     - 0.00848
+     - 0.00848
+     - 0.145
    * - 2
-     - 0.01621
-     - 0.00810
-     - 0.191
+     - 0.01683
+     - 0.00842
+     - 0.147
    * - 4
-     - 0.03083
-     - 0.00771
-     - 0.218
+     - 0.03207
+     - 0.00802
+     - 0.171
    * - 8
-     - 0.06027
-     - 0.00753
-     - 0.231
+     - 0.06274
+     - 0.00784
+     - 0.183
    * - 15
-     - 0.11065
-     - 0.00738
-     - 0.228
+     - 0.11525
+     - 0.00768
+     - 0.180
 
-Cf comes out at 1342 fF and csum_over_cf at 0.396. Over the corners, with
-``signoff sim signoff/clutchband.toml model --corner tt,ss_cold,ff_hot``:
+Cf comes out at 1342 fF and csum_over_cf at 0.398. Over the corners, with ``make hp-corner``
+(doc/runs/highpass_corner.txt), which runs the model bench and the transistor bench stage_corner:
 
 .. list-table::
    :header-rows: 1
@@ -406,26 +412,31 @@ Cf comes out at 1342 fF and csum_over_cf at 0.396. Over the corners, with
    * - Corner
      - cl_over_cf, code 8
      - cpt_over_cl, code 8
-     - f_hp (Hz)
+     - f_hp, model (Hz)
+     - f_hp, transistors (Hz)
    * - tt
-     - 0.06027
-     - 0.231
-     - 249.43
+     - 0.06274
+     - 0.183
+     - 249.01
+     - 249.42
    * - ss_cold
-     - 0.05995
-     - 0.190
-     - 239.80
+     - 0.06236
+     - 0.146
+     - 239.57
+     - 238.67
    * - ff_hot
-     - 0.06067
-     - 0.270
-     - 259.08
+     - 0.06319
+     - 0.221
+     - 258.95
+     - 261.28
 
-The high-pass corner spreads by a ratio of 1.080 from ss_cold to ff_hot, against 1.119 with the
-previous drawing. Nearly all of it comes from cpt_over_cl (a ratio of 1.067), since cl_over_cf
-moves by only 1.2%, so what is left is mostly the top plate's capacitance to ground (the three
-switches and the wiring above) against a MIM that moves by +18% and -19%. With 137 units of Cf
-the corner stays within its limits of 237.5 and 262.5 Hz at all three corners, 1.0% above the
-lower one at ss_cold and 1.3% below the upper one at ff_hot.
+The model's corner spreads by a ratio of 1.081 from ss_cold to ff_hot and the transistors' by
+1.095, against the 1.105 that the limits of 237.5 and 262.5 Hz allow. Nearly all of the model's
+spread comes from cpt_over_cl (a ratio of 1.066), since cl_over_cf moves by only 1.3%, so what is
+left is mostly the top plate's capacitance to ground (the three switches and the wiring above)
+against a MIM that moves by +18% and -19%. Why the transistors spread more than the model was not
+looked for. On the transistors the corner lies 0.49% above the lower limit at
+ss_cold and 0.46% below the upper one at ff_hot, and in the model 0.87% and 1.35% inside.
 
 Run times on this machine:
 

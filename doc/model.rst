@@ -242,9 +242,9 @@ The block runs take about 60 s of one core and the model about 20 s. The gain be
 then these block runs and the model's gain at 1 kHz, and prints model_error_db, the absolute
 difference of the two gains.
 
-The extracted Cl/Cf at code 8 is 0.0765 at tt (Cf is 110 Cu for that reason, see the design notes),
-and the top-plate parasitic is 0.54 to 0.85 of Cl over the corners, against 1.2 in the plan's
-estimate. The bias start-up is not run here: bias_start_us is set to 1.5 us, which only the
+The extracted Cl/Cf at code 8 is 0.0627 at tt and 0.0624 to 0.0632 over the corners, and the
+top-plate parasitic is 0.146 to 0.221 of Cl, against 1.2 in the plan's estimate (make hp-corner,
+doc/runs/highpass_corner.txt). The bias start-up is not run here: bias_start_us is set to 1.5 us, which only the
 sequencer bench reads.
 
 Figures

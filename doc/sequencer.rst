@@ -102,10 +102,9 @@ Self-checking bench
 unknown outputs after en has been low once) and then ``benches/sequencer_bench.sv`` twice under
 Icarus Verilog, around the real-number model. The two runs differ in A1's offset (+6 mV and
 -4 mV, about two sigma of the offset that the gain stage's mismatch runs show). The model's other
-parameters are those of the block runs at tt of commit e886d8a, typed into
-tests/cases/sequencer_model_*.json; those runs held the OTA at a 0.5 uA reference, 2% below the
-bias block's current at tt, so the OTA figures there are 2% low in GBW and within 1% otherwise. The
-bench prints one line per failed check and the script prints their sum as ``failures``.
+parameters in tests/cases/sequencer_model_*.json are those that the model bench wrote at tt in the
+``make hp-corner`` run of doc/runs/highpass_corner.txt, to five digits, with the bias start at
+1.3 us. The bench prints one line per failed check and the script prints their sum as ``failures``.
 
 The bench drives the sequencer from a seeded stimulus and checks it against its own copy of the
 state table, clock by clock, with these scenarios:

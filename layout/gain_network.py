@@ -8,6 +8,8 @@ from drawing import Drawing, contact_rows, picture, snap
 
 # Dimensions in nm
 UNIT = 2000          # cap_mim_m3_1 of 2 x 2 um
+LEAK_UNIT = (1675, 2480)   # leak unit, 3.8% more MIM than the unit of Cf with the same 1/w + 1/l
+LEAK_PLATE = 1380    # half the leak unit's bottom plate along y, enclosing its MIM by 0.14 um
 COLUMN = 2840        # units 0.84 um apart on one bottom plate
 ROW = 3480           # bottom plates 1.2 um apart
 ROW_UNITS = 69       # Cf is two rows a side, Cin twenty
@@ -30,8 +32,8 @@ RESET_X = -8 * SLICE - 400   # reset switches, left of the slices
 OUTER = 990          # sum and out contacts of a leak NMOS, 0.7 um further from the gates than needed
 NARROW = 140         # top column between the diffusions
 VSS_END = 8 * SLICE + 2600   # right end of the vss bus in the NMOS channel
-LEAK_Y = 9340        # leak units over the PMOS gate channel, as near the top landings as the MIM allows
-RING_Y = LEAK_Y - ROW
+LEAK_Y = 9190        # leak units over the PMOS gate channel, as near the top landings as the MIM allows
+RING_Y = LEAK_Y - 3720   # 1.2 um between the bottom plates of the leak row and its ring row
 NECK = 400           # met3 between the leak units' bottom plates
 PLATE = 700          # met4 over a leak unit, just enough for its vias
 OUT_X = -7 * SLICE - 1650   # leak row's bottom plate down to the out bus, 1.2 um clear of the nearest top landing
@@ -111,9 +113,10 @@ class Channel:
 
 
 # MIM UNITS
-def unit_cell(drawing):
-    cell = drawing.layout.create_cell("gain_network_mim_unit")
-    cell.shapes(drawing.index["capm"]).insert(db.Box(-UNIT // 2, -UNIT // 2, UNIT // 2, UNIT // 2))
+def unit_cell(drawing, name="gain_network_mim_unit", width=UNIT, length=UNIT):
+    cell = drawing.layout.create_cell(name)
+    left, bottom = -(width // 10) * 5, -(length // 10) * 5
+    cell.shapes(drawing.index["capm"]).insert(db.Box(left, bottom, left + width, bottom + length))
     for dx in (-500, 0, 500):
         for dy in (-500, 0, 500):
             cell.shapes(drawing.index["via3"]).insert(db.Box(dx - 100, dy - 100, dx + 100, dy + 100))
@@ -277,7 +280,7 @@ def top_reach(bit):
     return max(half, max(positions) * SLICE)
 
 
-def draw_half(drawing, unit, band, half, side):
+def draw_half(drawing, unit, leak_unit, band, half, side):
     """One half of the band: a leak row, its dummy ring row, and the switch slices outside them.
     Returns its channels."""
     nets = SIDES[side]
@@ -309,11 +312,11 @@ def draw_half(drawing, unit, band, half, side):
     # Every leak unit sits right above its own slice and drops its top plate on a met4 strap
     # straight onto the slice's top column. Each unit has a bottom plate of its own, joined to the
     # next along the row's inner edge only, to keep the output away from the top plate's edges.
-    drawing.box("met3", OUT_X - 200, LEAK_Y - 1140, 7 * SLICE, LEAK_Y - 1140 + NECK)
+    drawing.box("met3", OUT_X - 200, LEAK_Y - LEAK_PLATE, 7 * SLICE, LEAK_Y - LEAK_PLATE + NECK)
     for position in range(-7, 8):
         x = position * SLICE
-        drawing.place(unit, x, LEAK_Y)
-        drawing.box("met3", x - 1140, LEAK_Y - 1140, x + 1140, LEAK_Y + 1140)
+        drawing.place(leak_unit, x, LEAK_Y)
+        drawing.box("met3", x - 1140, LEAK_Y - LEAK_PLATE, x + 1140, LEAK_Y + LEAK_PLATE)
         drawing.box("met4", x - PLATE, LEAK_Y - PLATE, x + PLATE, LEAK_Y + PLATE)
         drawing.box("met4", x - 170, LEAK_Y, x + 170, band.landing + 170)
     for x in (-END_X, END_X):
@@ -328,7 +331,7 @@ def draw_half(drawing, unit, band, half, side):
     drawing.box("met3", -8 * SLICE - 1140, RING_Y - 1400, 8 * SLICE + 1140, RING_Y + 1140)
 
     # bottom plate down to the out bus over the out column left of the slices
-    drawing.box("met3", OUT_X - 200, LEAK_Y - 1140, -7 * SLICE, LEAK_Y + 1140)
+    drawing.box("met3", OUT_X - 200, LEAK_Y - LEAK_PLATE, -7 * SLICE, LEAK_Y + LEAK_PLATE)
     drawing.box("met3", OUT_X - 200, LEAK_Y, OUT_X + 200, level(nets["out"]) + 250)
     nmos_side.land(nets["out"], OUT_X, "via2")
 
@@ -511,6 +514,7 @@ def stack(drawing, x, y, low, high):
 def build():
     drawing = Drawing("gain_network")
     unit = unit_cell(drawing)
+    leak_unit = unit_cell(drawing, "gain_network_leak_unit", *LEAK_UNIT)
 
     # logic and the tracks that join it to the switch channels
     risers, (logic_left, _) = draw_logic(drawing)
@@ -549,7 +553,7 @@ def build():
 
     # switch band, leak array and its ring
     band = Band(max(7700, top + 800))
-    halves = {side: draw_half(drawing, unit, band, half, side) for half, side in ((-1, "p"), (1, "n"))}
+    halves = {side: draw_half(drawing, unit, leak_unit, band, half, side) for half, side in ((-1, "p"), (1, "n"))}
     for x in (-END_X, END_X):
         drawing.box("met3", x - 1140, -LEAK_Y - 1140, x + 1140, LEAK_Y + 1140)
     for half in halves.values():

@@ -5,7 +5,7 @@
 * Everything on the top plate adds to the leak, and only its MIM part tracks Cf over the corners,
 * so the switches are minimum width. The summing node sits at vcm, where an NMOS alone conducts
 * at ss, 1.62 V; the clear side follows the output's swing and needs both devices.
-xcap top out sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult={units} m={units} $ one 2 x 2 um unit per weight, top plate on the toggling side for its smaller parasitic
+xcap top out sky130_fd_pr__cap_mim_m3_1 w=1.675 l=2.48 mult={units} m={units} $ one unit per weight, 3.8% more MIM than a unit of Cf with its 1/w + 1/l, to centre the corner, top plate on the toggling side for its smaller parasitic
 xconnect top connect sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult={units} m={units} $ minimum size, the least top-plate load
 xclearn top clear out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult={units} m={units} $ minimum size, the least top-plate load
 xclearp top clearb out avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult={units} m={units} $ minimum size, the least top-plate load

@@ -121,7 +121,12 @@ def test_leak_bits_scale_with_the_weight_and_leak_to_their_own_output():
         sizes = values(words)
         assert sizes.get("m") == sizes.get("mult") == "{units}", f"{words[0]} does not scale with the weight"
     mim = [words for words, _ in slice_cards if MIM in words]
-    assert len(mim) == 1 and (values(mim[0])["w"], values(mim[0])["l"]) == ("2", "2")
+    assert len(mim) == 1
+
+    # The leak unit may differ from the 2 x 2 um unit of Cf in shape, but not in 1/w + 1/l, so
+    # that the kit's edge term moves both alike over the cap corners.
+    edge = 1 / number(values(mim[0])["w"]) + 1 / number(values(mim[0])["l"])
+    assert edge == pytest.approx(1.0, abs=1e-3), f"the leak unit's 1/w + 1/l is {edge:.4f} per um, not 1"
     assert mim[0][2].lower() == "out", "the bottom plate must stay on the output"
 
 

@@ -62,18 +62,22 @@ stage settles where reset leaves it, whatever A1's offset and the code (doc/desi
 leak equilibrium at the reset state). In the CI run all eight mismatch samples are within 2 mV
 of their final values when ready rises, 74.68 us after en; they leave the band for the last time
 9.6 to 73.2 us after en. The gain stage's own records over 16 seeds give a slope of RUN minus
-reset on A1's offset of -0.032 at tt and -0.039 at ss_cold, against 0.99 before, with the
-wake-up at the ready time in all 32 seeds (doc/runs/stage_wake_tt.txt and stage_wake_ss_cold.txt).
-The largest RUN-minus-reset step is 1.87 mV at tt, above the 1 mV aim, because the reset switches
-leave a step of about -0.6 mV in every seed.
+reset on A1's offset of -0.047 at tt, 0.001 at ss_cold and -0.067 at ff_hot, against 0.99 before,
+with the wake-up at the ready time in all 48 seeds (doc/runs/stage_wake_tt.txt,
+stage_wake_ss_cold.txt and stage_wake_ff_hot.txt). The largest RUN-minus-reset step is 1.84 mV at
+tt and 2.26 mV at ff_hot, above the 1 mV aim, because the reset switches leave a step of about
+-0.6 mV in every seed.
 
 The top plate's wiring and switches count in the leak, and only the MIM part of it follows the cap
-corners, so the switches are minimum size and sit beside their units, and Cf and Cin are 137 and
-1370 units (rows of 69 and 68). The corner then spreads by 1.081 between ss_cold and ff_hot in the
-model. Read on the transistors from the gain stage's decay after a step (make hp-corner,
-doc/runs/highpass_corner.txt), it is 250.1, 238.9 and 261.6 Hz at tt, ss_cold and ff_hot, against
-the model's 249.4, 239.8 and 259.1 Hz: within 1% of the model and within the 5% of the
-specification on the transistors too, with 0.6% and 0.3% to spare at the two ends.
+corners, so the switches are minimum size and sit beside their units. Cf and Cin are 137 and 1370
+units of 2 x 2 um (rows of 69 and 68), and each leak unit is 1.675 x 2.48 um, with 3.8% more MIM
+and the same 1/w + 1/l, which centres the corner. Read on the transistors from the gain stage's
+decay after a step (make hp-corner, doc/runs/highpass_corner.txt), the corner is 249.42, 238.67
+and 261.28 Hz at tt, ss_cold and ff_hot, against the model's 249.01, 239.57 and 258.95 Hz. The
+transistors spread by 1.095 between ss_cold and ff_hot and the model by 1.081, against the 1.105
+that the 5% of the specification allows, so the margin is small: 0.49% above the lower limit at
+ss_cold and 0.46% below the upper one at ff_hot on the transistors. The project's own row
+highpass_corner_transistors holds the transistors to the limits of highpass_corner.
 
 The duty-cycle wake bench lets en fall inside a leak event under a 1.5 Vpp tone and wakes a second
 time 20 us later; both wakes settle at the ready time at every corner. The gain is fitted over
@@ -105,10 +109,10 @@ Design-review runs, on the schematic unless the row says otherwise:
 
 | Run | Figure | Corner | Record |
 |---|---|---|---|
-| High-pass corner on the transistors (RV38, RV40) | 250.1, 238.9 and 261.6 Hz, against the model's 249.4, 239.8 and 259.1 Hz | tt, ss_cold, ff_hot | make hp-corner, doc/runs/highpass_corner.txt, extracted core |
-| Gain stage alone, 16 seeds (make stage) | wake-up at the ready time (74.68 us) in every seed; RUN minus reset against A1's offset: slope -0.032, largest 1.87 mV; FAST to RUN gap -0.89 to +0.47 mV; A1 offset sigma 3.77 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
-| The same at ss_cold | wake-up at the ready time in every seed; slope -0.039, largest 1.59 mV; gap -0.58 to +0.56 mV; offset sigma 3.92 mV | ss_cold | doc/runs/stage_wake_ss_cold.txt, extracted core |
-| The same at ff_hot | wake-up at the ready time in every seed; slope -0.039, largest 2.36 mV; gap -1.06 to +0.49 mV; offset sigma 3.69 mV | ff_hot | doc/runs/stage_wake_ff_hot.txt, extracted core |
+| High-pass corner on the transistors (RV38, RV40, RV46) | 249.42, 238.67 and 261.28 Hz, against the model's 249.01, 239.57 and 258.95 Hz | tt, ss_cold, ff_hot | make hp-corner, doc/runs/highpass_corner.txt, extracted core |
+| Gain stage alone, 16 seeds (make stage) | wake-up at the ready time (74.68 us) in every seed; RUN minus reset against A1's offset: slope -0.047, largest 1.84 mV; FAST to RUN gap -0.99 to +0.26 mV; A1 offset sigma 3.77 mV | tt | doc/runs/stage_wake_tt.txt, extracted core |
+| The same at ss_cold | wake-up at the ready time in every seed; slope 0.001, largest 1.08 mV; gap -0.45 to +0.05 mV; offset sigma 3.72 mV | ss_cold | doc/runs/stage_wake_ss_cold.txt, extracted core |
+| The same at ff_hot | wake-up at the ready time in every seed; slope -0.067, largest 2.26 mV; gap -1.07 to +0.21 mV; offset sigma 3.69 mV | ff_hot | doc/runs/stage_wake_ff_hot.txt, extracted core |
 | Biquad alone, 16 seeds (make biquad-wake) | wake-up at the ready time in every seed; output -1.81 to +1.21 mV from final at ready; final value sigma 8.1 mV | tt | doc/runs/biquad_wake_tt.txt, gain network not in the bench |
 | Cost per clock of the whole circuit's first 80 us (make cost) | 5.56 CPU-s a clock with today's options; xtrtol = 14 takes 4.95 with 31% fewer iterations and moves the output by at most 5 uV | tt, nominal and one seed | doc/runs/sim_cost.txt, gain network schematic |
 | Capacitor ratios (DR1) | Cin/Cf = 10, Cl/Cf = 0.075472, G/B = A/B = 0.064516, C/D = F/D = 0.12903 at every corner; unit 9.245, 11.239, 7.517 fF | tt, ss_cold, ff_hot | review, doc/runs/ratios.txt |
@@ -118,8 +122,8 @@ Design-review runs, on the schematic unless the row says otherwise:
 | Crossed corners: bias, stability, ratios and clock benches | every row met: phase margin at least 69.99 deg (common mode, ff_highrc), non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
 
 The ratio, swing, avdd-ramp, worst-seed and crossed-corner records predate the held leak, the
-resized Cin and Cf and the biquad's bit slices, and were not rerun; the clock bench now checks lkh
-(the hold phase) instead of lk2, and make crossed was not run with it. make mismatch-corners and
+resized Cin and Cf, the present leak unit and the biquad's bit slices, and were not rerun; the
+clock bench now checks lkh (the hold phase) instead of lk2, and make crossed was not run with it. make mismatch-corners and
 make code-sweep were not run on the held leak (signoff/pending).
 
 Run times. The CI run took 86.3 minutes on 8 cores (1:26:16 from the start of `.ci/run` on the
