@@ -672,7 +672,7 @@ array at the top, with the lvt input pair in the middle.
 
 GAIN_NETWORK_CAPTION = """
 The gain network as drawn. A switch band runs across the middle with a MIM field above and below
-it, and the two leak rows lie on the centre line of the band.
+it, and the leak row of each side lies in the band, right over its own switch slices.
 """
 
 

@@ -25,7 +25,7 @@ clock_gen are schematics with estimated wire loads and MIM bottom plates. The bl
 (stability, noise) use the extracted OTA. The model's rows come from the real-number model with
 parameters from block runs at the same corner: the extracted OTA and gain network and the
 schematic biquad network (doc/model.rst). Every figure in the table is from the "CI run": the
-whole `.ci/run` on a clean clone of commit 7b13003, 2026-12-21 (signoff/pending lists what is
+whole `.ci/run` on a clean clone of commit 4402b87, 2026-12-22 (signoff/pending lists what is
 open). Every row of clutchband was met in it. A range gives the least and greatest value over the
 row's corners or samples. doc/datasheet.md carries the same record with margins.
 
@@ -46,10 +46,11 @@ row's corners or samples. doc/datasheet.md carries the same record with margins.
 | noise | <= 50 uV | 27.61 (estimate) | tt | met | CI run, extracted OTA |
 | gain_mismatch | >= 19.2 and <= 20.2 dB | 19.62 to 19.65 | 8 samples at tt | met | CI run, extracted core |
 | wakeup_mismatch | <= 100 us | 74.68 in all eight samples (the ready time) | 8 samples at tt | met | CI run, extracted core |
-| highpass_corner | >= 237.5 and <= 262.5 Hz | 239.8 to 259.1 | ff_hot, ss_cold, tt | met | CI run, model |
+| highpass_corner | >= 237.5 and <= 262.5 Hz | 239.57 to 258.95 | ff_hot, ss_cold, tt | met | CI run, model |
 | lowpass_corner | >= 4750 and <= 5250 Hz | 5016.5 to 5018.0 | ff_hot, ss_cold, tt | met | CI run, model |
 | thd (stretch) | <= -55 dB | -66.2 at ff_hot, -79.1 at ss_cold | ff_hot, ss_cold, tt | met | CI run, model |
 | model_agreement | <= 0.3 dB | 0.002 to 0.051 | ff_hot, ss_cold, tt | met | CI run, model against extracted core |
+| highpass_corner_transistors (the project's own) | >= 237.5 and <= 262.5 Hz | 238.67 to 261.28 | ff_hot, ss_cold, tt | met | CI run, extracted core |
 | sequencer_bench | <= 0 | 0 failed checks | RTL with the model, no corner | met | CI run, Icarus |
 | sequencer_reset | <= 0 | 0 | RTL, no corner | met | CI run, Icarus on the RTL |
 | sequencer_route | <= 0 | 0 | routed sequencer | met | CI run, OpenROAD flow |
@@ -126,18 +127,17 @@ resized Cin and Cf, the present leak unit and the biquad's bit slices, and were 
 clock bench now checks lkh (the hold phase) instead of lk2, and make crossed was not run with it. make mismatch-corners and
 make code-sweep were not run on the held leak (signoff/pending).
 
-Run times. The CI run took 86.3 minutes on 8 cores (1:26:16 from the start of `.ci/run` on the
-clean clone to the printed pending list), with 545 CPU-minutes of user time and 3.6 of system
-time (GNU time). For its first 45 minutes it shared the 8 cores with the gain stage's records at
-tt and ss_cold (three to five more ngspice runs), so its wall time alone would be shorter; its CPU
-time puts a two-core run at 274 minutes or more, over the 120-minute bound, and that run was not
-made (signoff/pending). Its spec check took 4846 s and the planted faults 170 s; ota and
-gain_network signed off in under a minute each. The whole-circuit transients set the time: each
-mismatch sample (1.31 ms) took about 45 CPU-minutes and 76 minutes of wall time. The cost bench
-puts the whole circuit at 5.56 CPU-seconds a clock at tt (doc/runs/sim_cost.txt), against about
-4.3 in the CI run of commit 6a69cb8 (25 CPU-minutes a millisecond); the cause of the difference
-was not looked for. The CI run of commit 6a69cb8, with the first leak, took 57.9 minutes on 8
-cores and 402 CPU-minutes.
+Run times. The CI run took 36.8 minutes on 8 cores (36:47 from the start of `.ci/run` on the
+clean clone to the printed pending list), with 265.6 CPU-minutes of user time and 1.7 of system
+time (GNU time). For its last 24 minutes two more whole-circuit transients of a design run shared
+the cores. Its CPU time puts a two-core run at 134 minutes or more, over the 120-minute bound, and
+that run was not made (signoff/pending). Its spec check took 2071 s and the planted faults 74 s;
+ota and gain_network signed off in under a minute each. The whole-circuit transients set the time:
+each of the eight mismatch samples (1.31 ms) took 33 to 34 minutes of wall time, with fourteen
+whole-circuit transients sharing the cores. The cost bench puts the whole circuit at 5.56
+CPU-seconds a clock at tt (doc/runs/sim_cost.txt). The CI run of commit 7b13003 took 86.3 minutes
+and 549 CPU-minutes while it shared the cores with other runs for 45 minutes; why it used twice
+the CPU time of this run was not looked for.
 
 The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
 no periodic noise analysis: the gain stage in its hold state, the kT/C and summing node of the
