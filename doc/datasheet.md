@@ -42,7 +42,7 @@ output has settled, so the channel can be duty-cycled.
 
 ## Results
 
-Every figure in the table is from the sign-off run of 7b13003, 2026-12-21, which the last section
+Every figure in the table is from the sign-off run of 4402b87, 2026-12-22, which the last section
 describes. A row must hold at every corner or sample listed under Where, and Worst is the figure
 nearest its limit. Margin is the distance of that figure inside the limit, so it is negative for a
 missed row. The last column says what the bench simulated. The core is the OTA and the gain network,
@@ -50,8 +50,9 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 
 | Row | Description | Limit | Worst | Where | Margin | Status | Simulated |
 |---|---|---|---|---|---|---|---|
+| `highpass_corner_transistors` | High-pass corner at code 8, untrimmed, from the gain stage's decay per leak event after an input step | 237.5 to 262.5 Hz | 238.67 at ss_cold | tt, ss_cold, ff_hot | 1.17 Hz | met | extracted core |
 | `gain_typical` | Gain at 1 kHz at tt, whole circuit | 19.2 to 20.2 dB | 19.642 at tt | tt | 0.442 dB | met | extracted core |
-| `gain` | Gain at 1 kHz, whole circuit | 19.2 to 20.2 dB | 19.618 at ss_cold | tt, ss_cold, ff_hot | 0.418 dB | met | extracted core |
+| `gain` | Gain at 1 kHz, whole circuit | 19.2 to 20.2 dB | 19.617 at ss_cold | tt, ss_cold, ff_hot | 0.418 dB | met | extracted core |
 | `wakeup` | Enable to output within 2 mV of final, 20 mV differential DC input | <= 100 us | 74.681 at ss_cold | tt, ss_cold, ff_hot | 25.3 us | met | extracted core |
 | `phase_margin_gain_stage` | Gain-stage OTA differential loop phase margin, hold phase | >= 60 deg | 89.597 at ff_hot | tt, ss_cold, ff_hot | 29.6 deg | met | extracted OTA, schematic rest |
 | `phase_margin_integrator1` | First biquad integrator OTA differential loop phase margin, hold phase | >= 60 deg | 72.169 at ff_hot | tt, ss_cold, ff_hot | 12.2 deg | met | extracted OTA, schematic rest |
@@ -61,14 +62,14 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 | `bias_ramp_startup` | Beta-multiplier bias enabled during a 100 us supply ramp, ramp end to within 5% of final | <= 20 us | 0 at tt | tt, ss_cold, ff_hot | 20 us | met | schematic |
 | `bias_current` | Reference current after the supply-ramp start-up, proving the non-zero state | >= 0.1 uA | 0.39761 at ss_cold | tt, ss_cold, ff_hot | 0.298 uA | met | schematic |
 | `active_power` | Active power, avdd plus dvdd, averaged over 16 clocks after ready | <= 80 uW | 46.553 at tt | tt | 33.4 uW | met | extracted core |
-| `powerdown_current` | Power-down avdd current, clock stopped, taken from a transient | <= 200 nA | 16.263 at ff_hot | ff_hot | 184 nA | met | extracted core |
+| `powerdown_current` | Power-down avdd current, clock stopped, taken from a transient | <= 200 nA | 16.262 at ff_hot | ff_hot | 184 nA | met | extracted core |
 | `noise` | Input-referred noise, 250 Hz to 5 kHz, estimate from .noise plus kT/C | <= 50 uV | 27.613 at tt | tt | 22.4 uV | met | extracted OTA, schematic rest |
 | `gain_mismatch` | Gain at 1 kHz with mismatch, whole circuit, 8 fixed-seed samples at tt | 19.2 to 20.2 dB | 19.623 at tt sample 6 | 8 samples at tt | 0.423 dB | met | extracted core |
 | `wakeup_mismatch` | Wake-up with mismatch, output within 2 mV of final, 8 fixed-seed samples at tt | <= 100 us | 74.681 at tt sample 1 | 8 samples at tt | 25.3 us | met | extracted core |
-| `highpass_corner` | High-pass corner at code 8, untrimmed | 237.5 to 262.5 Hz | 239.8 at ss_cold | tt, ss_cold, ff_hot | 2.3 Hz | met | model |
+| `highpass_corner` | High-pass corner at code 8, untrimmed | 237.5 to 262.5 Hz | 239.57 at ss_cold | tt, ss_cold, ff_hot | 2.07 Hz | met | model |
 | `lowpass_corner` | Low-pass corner at code 8, untrimmed | 4750 to 5250 Hz | 5018 at ss_cold | tt, ss_cold, ff_hot | 232 Hz | met | model |
 | `thd` | THD at 1 kHz, 1.6 Vpp differential output | <= -55 dB | -66.159 at ff_hot | tt, ss_cold, ff_hot | 11.2 dB | met (stretch) | model |
-| `model_agreement` | Model against transistors, gain at 1 kHz, absolute difference | <= 0.3 dB | 0.051183 at ss_cold | tt, ss_cold, ff_hot | 0.249 dB | met | model against extracted core |
+| `model_agreement` | Model against transistors, gain at 1 kHz, absolute difference | <= 0.3 dB | 0.05126 at ss_cold | tt, ss_cold, ff_hot | 0.249 dB | met | model against extracted core |
 | `sequencer_bench` | Sequencer self-checking bench around the model, failed checks | <= 0 | 0 | no corner (RTL) | 0 | met | RTL |
 | `sequencer_reset` | Sequencer outputs unknown after reset, Icarus | <= 0 | 0 | no corner (RTL) | 0 | met | RTL |
 | `sequencer_route` | Sequencer routed with the stock OpenROAD flow, router violations | <= 0 | 0 | the flow's slow and fast corners | 0 | met | routed sequencer |
@@ -79,17 +80,16 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 
 ![Frequency response](datasheet_response.png)
 
-Frequency response of the model at tt, its parameters from the block runs of 8a29269 with
-uncommitted changes (extracted OTA and gain network, schematic biquad network and bias). The
-high-pass is vmid over vin against the stage gain, which is measured with the leak held off, and the
-low-pass is vout over vmid against the biquad's DC gain. The crosses mark the corners that the
-model's own search gives at each code.
+Frequency response of the model at tt, its parameters from the block runs of 601ab94 (extracted OTA
+and gain network, schematic biquad network and bias). The high-pass is vmid over vin against the
+stage gain, which is measured with the leak held off, and the low-pass is vout over vmid against the
+biquad's DC gain. The crosses mark the corners that the model's own search gives at each code.
 
 ## Wake-up
 
 ![Wake-up](datasheet_wake.png)
 
-The duty-cycle wake bench of the sign-off run of 6a69cb8, 2026-12-21, on transistors with the
+The duty-cycle wake bench of the sign-off run of 4402b87, 2026-12-22, on transistors with the
 extracted core at tt. en rises with a 20 mV differential DC input, a tone follows, then en falls
 inside a leak event and rises again. The dots are the output as the SAR samples it, and the band
 lies 2 mV either side of the final value that the bench fits over the end of the record. The wake-up
@@ -100,7 +100,7 @@ time is the later of ready and the last sample outside the band.
 ![Gain with mismatch](datasheet_mismatch.png)
 
 Gain at 1 kHz of the whole circuit in each fixed-seed mismatch sample of the sign-off run of
-7b13003, 2026-12-21, on transistors with the extracted core, 8 samples at tt, with the row's limits
+4402b87, 2026-12-22, on transistors with the extracted core, 8 samples at tt, with the row's limits
 dashed.
 
 ## Layout
@@ -116,11 +116,11 @@ at the top, with the lvt input pair in the middle.
 ![Gain network layout](gain_network_layout.png)
 
 The gain network as drawn. A switch band runs across the middle with a MIM field above and below it,
-and the two leak rows lie on the centre line of the band.
+and the leak row of each side lies in the band, right over its own switch slices.
 
 ## Record
 
-The results table comes from `signoff run signoff/clutchband.toml`, run on commit 7b13003 (a clean
-tree) and dated 2026-12-21 15:51 UTC. Its verdict was `SIGNOFF PASS clutchband`. The frequency
+The results table comes from `signoff run signoff/clutchband.toml`, run on commit 4402b87 (a clean
+tree) and dated 2026-12-22 01:55 UTC. Its verdict was `SIGNOFF PASS clutchband`. The frequency
 response is not part of the record. It is simulated each time the datasheet is generated, from the
 block runs of the tree at hand.
