@@ -12,7 +12,7 @@ SIM_OUT = build/sim/$@
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all rtl typ corners stage stage-worst hp-corner biquad-wake mismatch-corners code-sweep model seq flow datasheet record test unit sequencer signoff pending review layout crossed cost clean
+.PHONY: all rtl typ corners stage stage-worst hp-corner stability-views biquad-wake mismatch-corners code-sweep model seq flow datasheet record test unit sequencer signoff pending review layout crossed cost clean
 
 all: rtl
 
@@ -94,6 +94,20 @@ hp-corner: rtl layout
 	{ echo "# Written by make hp-corner: signoff sim $(CONFIG) stage_corner model at tt, ss_cold, ff_hot"; \
 	  signoff sim $(CONFIG) stage_corner model --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/sim/hp-corner 2>&1 \
 	    || echo "make hp-corner: the run failed or missed a row (exit status $$?)"; } | tee doc/runs/highpass_corner.txt
+
+# The hold-phase loop margins on the OTA's schematic, which the specification names, and on its
+# extraction, which the sign-off run simulates.
+stability-views: layout
+	mkdir -p doc/runs
+	{ echo "# Written by make stability-views: signoff sim $(CONFIG) stability at tt, ss_cold, ff_hot, --schematic, then on the configured views"; \
+	  echo "## schematic OTA"; \
+	  signoff sim $(CONFIG) stability --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/sim/stability-schematic 2>&1 \
+	    || echo "make stability-views: the schematic run failed or missed a row (exit status $$?)"; \
+	  echo "## extracted OTA"; \
+	  signoff sim $(CONFIG) stability --corner tt,ss_cold,ff_hot -j 3 --out build/sim/stability-extracted 2>&1 \
+	    || echo "make stability-views: the extracted run failed or missed a row (exit status $$?)"; \
+	} | tee doc/runs/stability_views.txt
+	! grep -q '^make stability-views: .* failed or missed' doc/runs/stability_views.txt
 
 # MODEL
 # The OTA and capacitor-ratio runs at each sign-off corner, the parameter file that they give, and

@@ -71,6 +71,7 @@ rcmg2 cmg2 xg2.cmfb 1g
 ckg2 xg2.cmfb 0 1e-21
 
 * INTEGRATOR 1, P1 FROZEN
+* The C branch samples v1 in p2 only, so in p1 the output carries B, the CMFB and wiring alone.
 xi1 si1p si1n oi1p oi1n vcm ibi1 high 0 0 high 0 avdd 0 ota
 vti1p ni1p oi1p dc 0 ac 1
 vti1n ni1n oi1n dc 0 ac 1 180
@@ -84,12 +85,6 @@ csi1p si1p 0 0.1p
 csi1n si1n 0 0.1p
 cbi1p ni1p 0 46f
 cbi1n ni1n 0 46f
-xci1p ci1p ni1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=30 m=30
-xci1n ci1n ni1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=30 m=30
-cbci1p ni1p 0 11f
-cbci1n ni1n 0 11f
-xsci1p ci1p vcm avdd 0 stability_tg
-xsci1n ci1n vcm avdd 0 stability_tg
 cwi1p ni1p 0 50f
 cwi1n ni1n 0 50f
 ecmi1 cmi1 0 vol='v(xi1.vbn)+(v(oi1p)+v(oi1n))/2-v(vcm)'

@@ -648,6 +648,14 @@ and the band lies 2 mV either side of the final value that the bench fits over t
 record. The wake-up time is the later of ready and the last sample outside the band.
 """
 
+WAKE_CODES = """
+The wake-up rows are judged at hp_code 8. At hp_code 1 the wake-up with mismatch fails, because
+the leak switches' own charge sets a RUN level away from the one that FAST leaves, and at code 1
+the output reaches it only with the 4.6 ms high-pass pole. In a design run of the whole circuit at
+tt with two fixed seeds, one seed's output was 2.3 mV from its extrapolated final value at ready
+and still outside the 2 mV band when the 0.6 ms record ended.
+"""
+
 WAKE_MISSING = """
 No wake-up plot is available. It is drawn from the wake record of the recorded run, and the run
 folder did not hold it.
@@ -708,6 +716,7 @@ def write_datasheet(lines, run):
     text += plot_section("Frequency response", RESPONSE_PLOT, RESPONSE_CAPTION,
                          "No frequency response plot is available.")
     text += plot_section("Wake-up", WAKE_PLOT, WAKE_CAPTION, WAKE_MISSING)
+    text += [paragraph(WAKE_CODES), ""]
     text += plot_section("Gain with mismatch", MISMATCH_PLOT, MISMATCH_CAPTION, MISMATCH_MISSING)
     text += ["## Layout", "", paragraph(LAYOUT), "",
              "![OTA layout](ota_layout.png)", "", paragraph(OTA_CAPTION), "",

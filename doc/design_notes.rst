@@ -317,9 +317,9 @@ OTA figures at a fixed reference current
   current into a reference diode at its first operating point and sets the OTA copies' sources to
   it; a first cut that wired the bias block to the OTAs directly left the beta multiplier in other
   states at points of the DC sweeps at ss_cold and ff_hot (vsat read 0.03 V), so the sweeps no
-  longer depend on its state. CI run of commit 6a69cb8: phase margins 70.98 to 89.65 deg (71.01
-  to 89.66 before), noise 27.89 uV at tt (27.94), model OTA GBW 3.87 MHz at ss_cold to 5.69 MHz at
-  ff_hot (4.31 to 4.68 MHz) and THD -66.1 dB at worst, at ff_hot (-59.5 dB).
+  longer depend on its state. CI run of commit 6a69cb8: phase margins moved by 0.03 deg at most,
+  noise 27.89 uV at tt (27.94), model OTA GBW 3.87 MHz at ss_cold to 5.69 MHz at ff_hot (4.31 to
+  4.68 MHz) and THD -66.1 dB at worst, at ff_hot (-59.5 dB).
 
 Leak equilibrium at the reset state
 -----------------------------------
@@ -334,7 +334,9 @@ Leak equilibrium at the reset state
 - Fix. The bottom plate of each unit stays on the output that it leaks to, and the top plate goes
   to the summing node in the connect phase and back to that output at every other time. An event
   then draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs, which is the state that reset
-  leaves, at every code and whatever A1's offset. clock_gen's second leak phase became lkh, the
+  leaves, whatever A1's offset. The switches' own charge per event is left, and at low codes it
+  moves the RUN level away from the reset state, so this holds at code 8 and not at every code
+  (the wake-up with mismatch at hp_code 1 fails). clock_gen's second leak phase became lkh, the
   hold phase: p2 of a leak event and every clock without one. The leak is written once as the bit
   slice gain_network_leak and instantiated per bit with its weight. The model takes the same
   charge equation.

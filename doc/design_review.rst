@@ -514,7 +514,9 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - moderate
      - Taken with RV32, which removes the offset-driven gap. The switches' own charge is left
        (RV43).
-     - ``make code-sweep`` (doc/runs/code_sweep.txt), if run; see signoff/pending.
+     - Design run at hp_code 1, tt, seeds 1 and 2, read by hand per leak period: seed 2 is 2.3 mV
+       from its extrapolated final value at ready, so the wake-up at code 1 fails. Open
+       (signoff/pending, code_sweep).
    * - RV35
      - No mismatch run of the whole circuit at ss_cold or ff_hot, where A1's offset is larger.
      - serious
@@ -570,9 +572,10 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - The switches' own charge per unit does not average at low codes: the code-1 level differs
        from the code-15 level by about 0.94 mV sigma and settles with 5 ms.
      - moderate
-     - Not taken in the circuit. The datasheet states the wake-up against the code from
-       ``make code-sweep``.
-     - ``make code-sweep``, if run; see signoff/pending.
+     - Not taken in the circuit. The datasheet states that the wake-up with mismatch
+       at code 1 fails.
+     - The same design run as RV34: seed 2's RUN level drifts 23 uV a leak period after ready.
+       The datasheet states the failure. Open (signoff/pending, code_sweep).
    * - RV44
      - A final value read 150 to 200 us into the record hides most of a residue that decays with
        637 us.
@@ -594,8 +597,20 @@ failing cases through them by calculation and with scratch runs of one leak unit
      - The merge averaged junctions of fingers written in either order, tripling each top plate's
        NMOS junction. Corrected, the corner read 231 Hz at ss_cold.
      - serious
-     - Junctions follow their nodes, and the leak unit is 1.675 x 2.48 um.
+     - Junctions follow their nodes; leak unit 1.675 x 2.48 um.
      - tests/test_merge_extracted.py; row highpass_corner_transistors.
+   * - RV47
+     - The stability bench hung integrator 1's C branch on its output in p1, but C samples v1 only
+       in p2.
+     - moderate
+     - C removed; the row is read on the schematic.
+     - ``make stability-views``: 73.18 deg schematic, 61.37 extracted.
+   * - RV48
+     - With dvdd below avdd, the avdd-domain gates that dvdd drives stay partly on: 2233 nA of static
+       gate current at ff_avdd_high.
+     - serious if so
+     - The pins require avdd and dvdd at one voltage.
+     - ``make crossed`` record.
 
 Changes reviewed
 ----------------

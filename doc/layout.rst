@@ -112,9 +112,10 @@ source columns of the input pair and from the met2 buses.
      - 29, 26
 
 With the extracted OTA in place of the schematic, the stability bench gives phase margins of
-89.5 degrees for the gain stage, 71.6 and 71.5 degrees for the two integrators and 71.0 degrees
-for the common-mode loop, the worst of tt, ss_cold and ff_hot. The integrators lose about 10
-degrees against the schematic, through the fold nodes.
+89.6 degrees for the gain stage, 61.4 and 72.0 degrees for the two integrators and 71.0 degrees
+for the common-mode loop, the worst of tt, ss_cold and ff_hot (``make stability-views``,
+doc/runs/stability_views.txt). The integrators lose 10 to 12 degrees against the schematic
+(73.2 and 81.7 degrees), through the fold nodes.
 
 Run times on this machine:
 

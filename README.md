@@ -24,20 +24,23 @@ extracted layouts (Magic, capacitance only, parallel fingers merged); the biquad
 clock_gen are schematics with estimated wire loads and MIM bottom plates. The block benches
 (stability, noise) use the extracted OTA. The model's rows come from the real-number model with
 parameters from block runs at the same corner: the extracted OTA and gain network and the
-schematic biquad network (doc/model.rst). Every figure in the table is from the "CI run": the
-whole `.ci/run` on a clean clone of commit 4402b87, 2026-12-22 (signoff/pending lists what is
-open). Every row of clutchband was met in it. A range gives the least and greatest value over the
-row's corners or samples. doc/datasheet.md carries the same record with margins.
+schematic biquad network (doc/model.rst). The specification reads the phase margins on the
+schematic, so their rows give the OTA's schematic from `make stability-views` (junction areas, and
+no wire loads since the block is drawn) beside the extracted OTA that sign-off judges. Every other
+figure in the table is from the "CI run": the whole `.ci/run` on a clean clone of commit 4402b87,
+2026-12-22 (signoff/pending lists what is open). Every row of clutchband was met in it. A range
+gives the least and greatest value over the row's corners or samples. doc/datasheet.md carries the
+same record with margins.
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
 | gain_typical | >= 19.2 and <= 20.2 dB | 19.64 | tt | met | CI run, extracted core |
 | gain | >= 19.2 and <= 20.2 dB | 19.62 to 19.64 | ff_hot, ss_cold, tt | met | CI run, extracted core |
 | wakeup | <= 100 us | 74.68 (worse of the two wakes of the duty cycle) | ff_hot, ss_cold, tt | met | CI run, extracted core |
-| phase_margin_gain_stage | >= 60 deg | 89.60 to 89.71 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_integrator1 | >= 60 deg | 72.17 to 76.48 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_integrator2 | >= 60 deg | 72.01 to 76.14 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
-| phase_margin_common_mode | >= 60 deg | 70.98 to 73.05 | ff_hot, ss_cold, tt | met | CI run, extracted OTA |
+| phase_margin_gain_stage | >= 60 deg | 89.96 to 90.00 on the schematic OTA; 89.60 to 89.71 extracted | ff_hot, ss_cold, tt | met | make stability-views (schematic OTA); CI run (extracted OTA) |
+| phase_margin_integrator1 | >= 60 deg | 73.18 to 73.98 on the schematic OTA; 61.37 to 61.62 extracted | ff_hot, ss_cold, tt | met | make stability-views (schematic OTA); CI run (extracted OTA) |
+| phase_margin_integrator2 | >= 60 deg | 81.69 to 86.07 on the schematic OTA; 72.01 to 76.14 extracted | ff_hot, ss_cold, tt | met | make stability-views (schematic OTA); CI run (extracted OTA) |
+| phase_margin_common_mode | >= 60 deg | 71.27 to 75.76 on the schematic OTA; 70.98 to 73.05 extracted | ff_hot, ss_cold, tt | met | make stability-views (schematic OTA); CI run (extracted OTA) |
 | bias_startup | <= 20 us | 1.055 to 1.445 | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_ramp_startup | <= 20 us | 0 (settled by the ramp end) | ff_hot, ss_cold, tt | met | CI run, schematic |
 | bias_current | >= 0.1 uA | 0.3976 to 0.6714 | ff_hot, ss_cold, tt | met | CI run, schematic |
@@ -58,9 +61,9 @@ row's corners or samples. doc/datasheet.md carries the same record with margins.
 | sequencer_hold | >= 0 ns | 0.171 | the flow's slow and fast corners, 5% derate | met | CI run, OpenROAD flow |
 
 Each leak unit's bottom plate stays on the output that it leaks to, and its top plate joins the
-summing node in the connect phase and is held on that output at every other time, so the gain
-stage settles where reset leaves it, whatever A1's offset and the code (doc/design_notes.rst,
-leak equilibrium at the reset state). In the CI run all eight mismatch samples are within 2 mV
+summing node in the connect phase and is held on that output at every other time, so at code 8
+the gain stage settles where reset leaves it, whatever A1's offset (doc/design_notes.rst, leak
+equilibrium at the reset state). In the CI run all eight mismatch samples are within 2 mV
 of their final values when ready rises, 74.68 us after en; they leave the band for the last time
 9.6 to 73.2 us after en. The gain stage's own records over 16 seeds give a slope of RUN minus
 reset on A1's offset of -0.047 at tt, 0.001 at ss_cold and -0.067 at ff_hot, against 0.99 before,
@@ -120,12 +123,13 @@ Design-review runs, on the schematic unless the row says otherwise:
 | A2 swing at 1.68 Vpp output (DR2) | A2 peak 0.428 V per side, output 0.433 V | ss_cold | review, doc/runs/swing.txt |
 | Wake-up during a 100 us avdd ramp (DR5) | ready at 140.3 us, no output sample outside 2 mV | ss_cold | review, doc/runs/wake_ramp.txt |
 | Gain stage's worst seed (11) of the first leak at the other corners | 74.68 us at ss_cold and 79.0 us at ff_hot; gap -1.75 and -2.04 mV | ss_cold, ff_hot | make stage-worst SAMPLES=11, doc/runs/stage_wake_worst.txt, extracted core |
-| Crossed corners: bias, stability, ratios and clock benches | every row met: phase margin at least 69.99 deg (common mode, ff_highrc), non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
+| Crossed corners: bias, stability, ratios and clock benches | non-overlap at least 43.99 ns, p1e and p2e windows at least 1374 ns, no leak-phase error, Iref at least 0.44 uA; the record's phase margins come from the stability bench before integrator 1's load was corrected and are not quoted. The three split-supply crossings lie outside the pins' range: at ff_avdd_high the clock bench's avdd-domain gates draw 2233 nA between edges (gate_static) | the nine crossings of doc/runs/crossed_corners.txt | make crossed, extracted OTA, schematic clock_gen and bias |
 
 The ratio, swing, avdd-ramp, worst-seed and crossed-corner records predate the held leak, the
 resized Cin and Cf, the present leak unit and the biquad's bit slices, and were not rerun; the
-clock bench now checks lkh (the hold phase) instead of lk2, and make crossed was not run with it. make mismatch-corners and
-make code-sweep were not run on the held leak (signoff/pending).
+clock bench now checks lkh (the hold phase) instead of lk2, and make crossed was not run with it.
+make mismatch-corners and make code-sweep were not run on the held leak, and a design run at
+hp_code 1 shows that the wake-up with mismatch fails there (signoff/pending, code_sweep).
 
 Run times. The CI run took 36.8 minutes on 8 cores (36:47 from the start of `.ci/run` on the
 clean clone to the printed pending list), with 265.6 CPU-minutes of user time and 1.7 of system
@@ -149,7 +153,7 @@ to the input (doc/analysis.rst). In the CI run the three parts were 23.18, 12.37
 
 | Pin | Direction | Description |
 |---|---|---|
-| avdd, dvdd, vss | supply | 1.62 to 1.98 V. avdd feeds the OTAs, bias and switch networks; dvdd feeds clock_gen and the sequencer. |
+| avdd, dvdd, vss | supply | 1.62 to 1.98 V, avdd and dvdd at the same voltage: dvdd below avdd leaves the avdd-domain gates partly on. avdd feeds the OTAs, bias and switch networks; dvdd feeds clock_gen and the sequencer. |
 | inp, inn | in | From the electrode amplifier, common mode 0.5 to 1.3 V |
 | outp, outn | out | To the SAR, common mode vcm, 1.6 Vpp differential at 1.62 V |
 | vcm | in | Common-mode reference, avdd/2, switched-capacitor load only |
@@ -199,6 +203,8 @@ Longer runs, each writing its record under doc/runs/:
   mismatch run (benches/stage_wake.sp over 16 fixed seeds at that corner). `make stage CORNER=...`
   runs the gain stage's part alone, with the slope of its RUN level's step from the reset level
   against A1's offset.
+- `make stability-views`: the stability bench at tt, ss_cold and ff_hot on the OTA's schematic and
+  on its extraction (doc/runs/stability_views.txt).
 - `make hp-corner`: the high-pass corner read on the transistors (benches/stage_corner.sp, the
   gain stage's decay per leak event after an input step) beside the model's, at tt, ss_cold and
   ff_hot.
