@@ -44,7 +44,8 @@ X1 sum on top vss sky130_fd_pr__nfet_01v8 ad=0.4158 pd=2.82 as=0.0756 ps=0.78 w=
 X2 sum on top vss sky130_fd_pr__nfet_01v8 ad=0.4158 pd=2.82 as=0.0756 ps=0.78 w=0.42 l=0.15
 .ends leak
 """
-    for order in (text, text.replace("X0 top on sum", "X9 top on sum").replace("X1 sum", "X0 sum")):
+    lines = text.splitlines(keepends=True)
+    for order in (text, "".join([lines[0], lines[2], lines[1]] + lines[3:])):
         line = next(line for line in merged(order) if "nfet" in line)
         words = dict(word.split("=") for word in line.split() if "=" in word)
         nets = line.split()[1:4]
