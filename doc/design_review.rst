@@ -539,8 +539,8 @@ failing cases through them by calculation and with scratch runs of one leak unit
        windows). Of the option sets of ``make cost``, only xtrtol = 14 was cheaper (31% fewer
        iterations) without moving the output by more than 5 uV over 80 us; it was not adopted
        without a full-length comparison.
-     - CI run of commit 7b13003: 86.3 minutes on 8 cores, shared for part of it, and 549
-       CPU-minutes, so at least 274 minutes on two cores. The two-core run was not made. Open
+     - CI run of commit 49d22cd pinned to two cores: passed in 182.6 minutes with 356
+       CPU-minutes, over the bound; on 8 cores commit 4402b87 took 36.8 minutes. Open
        (signoff/pending).
    * - RV40
      - Only the MIM part of the leak follows the cap corners (the unit moves +18% and -19%), and

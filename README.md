@@ -27,7 +27,7 @@ parameters from block runs at the same corner: the extracted OTA and gain networ
 schematic biquad network (doc/model.rst). The specification reads the phase margins on the
 schematic, so their rows give the OTA's schematic from `make stability-views` (junction areas, and
 no wire loads since the block is drawn) beside the extracted OTA that sign-off judges. Every other
-figure in the table is from the "CI run": the whole `.ci/run` on a clean clone of commit 4402b87,
+figure in the table is from the "CI run": the whole `.ci/run` on a clean clone of commit 49d22cd,
 2026-12-22 (signoff/pending lists what is open). Every row of clutchband was met in it. A range
 gives the least and greatest value over the row's corners or samples. doc/datasheet.md carries the
 same record with margins.
@@ -131,17 +131,16 @@ clock bench now checks lkh (the hold phase) instead of lk2, and make crossed was
 make mismatch-corners and make code-sweep were not run on the held leak, and a design run at
 hp_code 1 shows that the wake-up with mismatch fails there (signoff/pending, code_sweep).
 
-Run times. The CI run took 36.8 minutes on 8 cores (36:47 from the start of `.ci/run` on the
-clean clone to the printed pending list), with 265.6 CPU-minutes of user time and 1.7 of system
-time (GNU time). For its last 24 minutes two more whole-circuit transients of a design run shared
-the cores. Its CPU time puts a two-core run at 134 minutes or more, over the 120-minute bound, and
-that run was not made (signoff/pending). Its spec check took 2071 s and the planted faults 74 s;
-ota and gain_network signed off in under a minute each. The whole-circuit transients set the time:
-each of the eight mismatch samples (1.31 ms) took 33 to 34 minutes of wall time, with fourteen
-whole-circuit transients sharing the cores. The cost bench puts the whole circuit at 5.56
-CPU-seconds a clock at tt (doc/runs/sim_cost.txt). The CI run of commit 7b13003 took 86.3 minutes
-and 549 CPU-minutes while it shared the cores with other runs for 45 minutes; why it used twice
-the CPU time of this run was not looked for.
+Run times. The CI run was made pinned to two cores (`taskset -c 0,1 bash .ci/run`, so nproc
+gave 2 and four simulations ran at a time) on an otherwise idle machine. It passed in 182.6
+minutes (3:02:33 from the start of `.ci/run` on the clean clone to the printed pending list), with
+356.1 CPU-minutes of user time and 1.7 of system time (GNU time), over the 120-minute bound
+(signoff/pending). Its spec check took 10611 s and the planted faults 267 s; ota and gain_network
+signed off in under a minute each. The whole-circuit transients set the time: each of the eight
+mismatch samples (1.31 ms) took 53 to 66 minutes of wall time. The CI run of commit 4402b87 on all
+8 cores took 36.8 minutes and 267 CPU-minutes, with 33 to 34 minutes for each mismatch sample; why
+the two-core run used a third more CPU time was not looked for. The cost bench puts the whole
+circuit at 5.56 CPU-seconds a clock at tt (doc/runs/sim_cost.txt).
 
 The noise figure is an estimate from .noise plus kT/C and sampled-noise terms, because ngspice has
 no periodic noise analysis: the gain stage in its hold state, the kT/C and summing node of the

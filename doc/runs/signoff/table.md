@@ -4,9 +4,9 @@
 | Gain at 1 kHz, whole circuit (transistors; the gain stage's core extracted once drawn) | at least 19.2, at most 20.2 | 19.617 | dB | ss_cold | 19.617 | 19.642 | met on the schematic |
 | Enable to output within 2 mV of final, 20 mV differential DC input (transistors) | at most 100 | 74.681 | us | ss_cold | 74.68 | 74.681 | met on the schematic |
 | Gain-stage OTA differential loop phase margin, hold phase (schematic) | at least 60 | 89.597 | deg | ff_hot | 89.597 | 89.711 | met on the schematic |
-| First biquad integrator OTA differential loop phase margin, hold phase (schematic) | at least 60 | 72.169 | deg | ff_hot | 72.169 | 76.478 | met on the schematic |
+| First biquad integrator OTA differential loop phase margin, hold phase (schematic) | at least 60 | 61.372 | deg | tt | 61.372 | 61.616 | met on the schematic |
 | Second biquad integrator OTA differential loop phase margin, hold phase, SAR load (schematic) | at least 60 | 72.007 | deg | ff_hot | 72.007 | 76.135 | met on the schematic |
-| Worst common-mode feedback loop phase margin of the three OTAs, hold phase (schematic) | at least 60 | 70.983 | deg | tt | 70.983 | 73.046 | met on the schematic |
+| Worst common-mode feedback loop phase margin of the three OTAs, hold phase (schematic) | at least 60 | 70.983 | deg | tt | 70.983 | 73.051 | met on the schematic |
 | Beta-multiplier bias, power-down release to reference current within 5% of final (transistors) | at most 20 | 1.445 | us | ss_cold | 1.0553 | 1.445 | met on the schematic |
 | Beta-multiplier bias enabled during a 100 us supply ramp, ramp end to within 5% of final (transistors) | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Reference current after the supply-ramp start-up, proving the non-zero state (transistors) | at least 0.1 | 0.39761 | uA | ss_cold | 0.39761 | 0.6714 | met on the schematic |
