@@ -31,7 +31,7 @@ output has settled, so the channel can be duty-cycled.
 
 | Pin | Direction | Description |
 |---|---|---|
-| avdd, dvdd, vss | supply | 1.62 to 1.98 V. avdd feeds the OTAs, bias and switch networks; dvdd feeds clock_gen and the sequencer. |
+| avdd, dvdd, vss | supply | 1.62 to 1.98 V, avdd and dvdd at the same voltage: dvdd below avdd leaves the avdd-domain gates partly on. avdd feeds the OTAs, bias and switch networks; dvdd feeds clock_gen and the sequencer. |
 | inp, inn | in | From the electrode amplifier, common mode 0.5 to 1.3 V |
 | outp, outn | out | To the SAR, common mode vcm, 1.6 Vpp differential at 1.62 V |
 | vcm | in | Common-mode reference, avdd/2, switched-capacitor load only |
@@ -42,7 +42,7 @@ output has settled, so the channel can be duty-cycled.
 
 ## Results
 
-Every figure in the table is from the sign-off run of 4402b87, 2026-12-22, which the last section
+Every figure in the table is from the sign-off run of 49d22cd, 2026-12-22, which the last section
 describes. A row must hold at every corner or sample listed under Where, and Worst is the figure
 nearest its limit. Margin is the distance of that figure inside the limit, so it is negative for a
 missed row. The last column says what the bench simulated. The core is the OTA and the gain network,
@@ -55,7 +55,7 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 | `gain` | Gain at 1 kHz, whole circuit | 19.2 to 20.2 dB | 19.617 at ss_cold | tt, ss_cold, ff_hot | 0.418 dB | met | extracted core |
 | `wakeup` | Enable to output within 2 mV of final, 20 mV differential DC input | <= 100 us | 74.681 at ss_cold | tt, ss_cold, ff_hot | 25.3 us | met | extracted core |
 | `phase_margin_gain_stage` | Gain-stage OTA differential loop phase margin, hold phase | >= 60 deg | 89.597 at ff_hot | tt, ss_cold, ff_hot | 29.6 deg | met | extracted OTA, schematic rest |
-| `phase_margin_integrator1` | First biquad integrator OTA differential loop phase margin, hold phase | >= 60 deg | 72.169 at ff_hot | tt, ss_cold, ff_hot | 12.2 deg | met | extracted OTA, schematic rest |
+| `phase_margin_integrator1` | First biquad integrator OTA differential loop phase margin, hold phase | >= 60 deg | 61.372 at tt | tt, ss_cold, ff_hot | 1.37 deg | met | extracted OTA, schematic rest |
 | `phase_margin_integrator2` | Second biquad integrator OTA differential loop phase margin, hold phase, SAR load | >= 60 deg | 72.007 at ff_hot | tt, ss_cold, ff_hot | 12 deg | met | extracted OTA, schematic rest |
 | `phase_margin_common_mode` | Worst common-mode feedback loop phase margin of the three OTAs, hold phase | >= 60 deg | 70.983 at tt | tt, ss_cold, ff_hot | 11 deg | met | extracted OTA, schematic rest |
 | `bias_startup` | Beta-multiplier bias, power-down release to reference current within 5% of final | <= 20 us | 1.445 at ss_cold | tt, ss_cold, ff_hot | 18.6 us | met | schematic |
@@ -80,7 +80,7 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 
 ![Frequency response](datasheet_response.png)
 
-Frequency response of the model at tt, its parameters from the block runs of 601ab94 (extracted OTA
+Frequency response of the model at tt, its parameters from the block runs of 8aa956f (extracted OTA
 and gain network, schematic biquad network and bias). The high-pass is vmid over vin against the
 stage gain, which is measured with the leak held off, and the low-pass is vout over vmid against the
 biquad's DC gain. The crosses mark the corners that the model's own search gives at each code.
@@ -89,18 +89,24 @@ biquad's DC gain. The crosses mark the corners that the model's own search gives
 
 ![Wake-up](datasheet_wake.png)
 
-The duty-cycle wake bench of the sign-off run of 4402b87, 2026-12-22, on transistors with the
+The duty-cycle wake bench of the sign-off run of 49d22cd, 2026-12-22, on transistors with the
 extracted core at tt. en rises with a 20 mV differential DC input, a tone follows, then en falls
 inside a leak event and rises again. The dots are the output as the SAR samples it, and the band
 lies 2 mV either side of the final value that the bench fits over the end of the record. The wake-up
 time is the later of ready and the last sample outside the band.
+
+The wake-up rows are judged at hp_code 8. At hp_code 1 the wake-up with mismatch fails, because the
+leak switches' own charge sets a RUN level away from the one that FAST leaves, and at code 1 the
+output reaches it only with the 4.6 ms high-pass pole. In a design run of the whole circuit at tt
+with two fixed seeds, one seed's output was 2.3 mV from its extrapolated final value at ready and
+still outside the 2 mV band when the 0.6 ms record ended.
 
 ## Gain with mismatch
 
 ![Gain with mismatch](datasheet_mismatch.png)
 
 Gain at 1 kHz of the whole circuit in each fixed-seed mismatch sample of the sign-off run of
-4402b87, 2026-12-22, on transistors with the extracted core, 8 samples at tt, with the row's limits
+49d22cd, 2026-12-22, on transistors with the extracted core, 8 samples at tt, with the row's limits
 dashed.
 
 ## Layout
@@ -120,7 +126,7 @@ and the leak row of each side lies in the band, right over its own switch slices
 
 ## Record
 
-The results table comes from `signoff run signoff/clutchband.toml`, run on commit 4402b87 (a clean
-tree) and dated 2026-12-22 01:55 UTC. Its verdict was `SIGNOFF PASS clutchband`. The frequency
+The results table comes from `signoff run signoff/clutchband.toml`, run on commit 49d22cd (a clean
+tree) and dated 2026-12-22 05:07 UTC. Its verdict was `SIGNOFF PASS clutchband`. The frequency
 response is not part of the record. It is simulated each time the datasheet is generated, from the
 block runs of the tree at hand.
