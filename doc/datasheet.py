@@ -649,9 +649,9 @@ record. The wake-up time is the later of ready and the last sample outside the b
 """
 
 WAKE_CODES = """
-The wake-up rows are judged at hp_code 8. At hp_code 1 the wake-up with mismatch fails, because
-the leak switches' own charge sets a RUN level away from the one that FAST leaves, and at code 1
-the output reaches it only with the 4.6 ms high-pass pole. In a design run of the whole circuit at
+The wake-up rows are judged at hp_code 8. At hp_code 1 the wake-up with mismatch fails. The gain
+stage's RUN level there lies away from the one that FAST leaves, and at code 1 the output reaches
+it only with the 4.6 ms high-pass pole. In a design run of the whole circuit at
 tt with two fixed seeds, one seed's output was 2.3 mV from its extrapolated final value at ready
 and still outside the 2 mV band when the 0.6 ms record ended.
 """

@@ -334,9 +334,9 @@ Leak equilibrium at the reset state
 - Fix. The bottom plate of each unit stays on the output that it leaks to, and the top plate goes
   to the summing node in the connect phase and back to that output at every other time. An event
   then draws (Cl + Cpt)(vs - vo) and the stage settles at vo = vs, which is the state that reset
-  leaves, whatever A1's offset. The switches' own charge per event is left, and at low codes it
-  moves the RUN level away from the reset state, so this holds at code 8 and not at every code
-  (the wake-up with mismatch at hp_code 1 fails). clock_gen's second leak phase became lkh, the
+  leaves, whatever A1's offset. The switches' own charge per event is left, and the design review
+  traces to it a RUN level away from the reset state at low codes (RV43), so this holds at code 8
+  and not at every code (the wake-up with mismatch at hp_code 1 fails). clock_gen's second leak phase became lkh, the
   hold phase: p2 of a leak event and every clock without one. The leak is written once as the bit
   slice gain_network_leak and instantiated per bit with its weight. The model takes the same
   charge equation.
