@@ -80,7 +80,7 @@ which are drawn and simulated from their extracted layouts, and the other blocks
 
 ![Frequency response](datasheet_response.png)
 
-Frequency response of the model at tt, its parameters from the block runs of 8aa956f (extracted OTA
+Frequency response of the model at tt, its parameters from the block runs of 722d934 (extracted OTA
 and gain network, schematic biquad network and bias). The high-pass is vmid over vin against the
 stage gain, which is measured with the leak held off, and the low-pass is vout over vmid against the
 biquad's DC gain. The crosses mark the corners that the model's own search gives at each code.
@@ -95,11 +95,11 @@ inside a leak event and rises again. The dots are the output as the SAR samples 
 lies 2 mV either side of the final value that the bench fits over the end of the record. The wake-up
 time is the later of ready and the last sample outside the band.
 
-The wake-up rows are judged at hp_code 8. At hp_code 1 the wake-up with mismatch fails, because the
-leak switches' own charge sets a RUN level away from the one that FAST leaves, and at code 1 the
-output reaches it only with the 4.6 ms high-pass pole. In a design run of the whole circuit at tt
-with two fixed seeds, one seed's output was 2.3 mV from its extrapolated final value at ready and
-still outside the 2 mV band when the 0.6 ms record ended.
+The wake-up rows are judged at hp_code 8. At hp_code 1 the wake-up with mismatch fails. The gain
+stage's RUN level there lies away from the one that FAST leaves, and at code 1 the output reaches it
+only with the 4.6 ms high-pass pole. In a design run of the whole circuit at tt with two fixed
+seeds, one seed's output was 2.3 mV from its extrapolated final value at ready and still outside the
+2 mV band when the 0.6 ms record ended.
 
 ## Gain with mismatch
 
